@@ -1,0 +1,3 @@
+from chrsize.cli import main
+
+raise SystemExit(main())
