@@ -1,0 +1,158 @@
+from dataclasses import dataclass, field
+
+from chrsize.layout.draw import Rect, box, contacts, snap, squares
+from chrsize.layout.mos import KINDS, STRIP, finger_pitch
+from chrsize.layout.tech import tech
+
+
+@dataclass
+class Pair:
+    kind: str
+    order: str
+    gate_a: Rect
+    gate_b: Rect
+    drain_a: Rect
+    drain_b: Rect
+    source: Rect
+    extent: Rect
+    channels_a: list = field(default_factory=list)
+    channels_b: list = field(default_factory=list)
+    dummies: list = field(default_factory=list)
+
+
+def finger_order(fingers):
+    """Device of each finger from left to right, for example AABBBBAA for four fingers each.
+
+    Two fingers around one drain make a unit, and the units follow A B B A from
+    the left edge to the centre and mirror about it. A mirrored order needs an
+    even number of units a device, hence a multiple of four fingers.
+    """
+    if fingers < 4 or fingers % 2:
+        raise ValueError(f"a pair needs an even number of fingers a device, at least 4, not {fingers}")
+    if fingers % 4:
+        raise ValueError(f"{fingers} fingers a device make an odd number of two-finger units, "
+                         "which cannot be mirrored about the centre: use a multiple of 4")
+    units = fingers // 2
+    half = ("ABBA" * units)[:units]
+    return "".join(device * 2 for device in half + half[::-1])
+
+
+def pair(cell, kind, w, l, fingers, strap=0.5, x=0.0, y=0.0):
+    """Draw two matched devices A and B on one diffusion with its lower-left corner at (x, y).
+
+    The drain of A joins the Metal1 strap above the diffusion and the gate of A
+    the contacted poly bar above that. B is drawn the same way below. The shared
+    source is a Metal2 strap across the middle of the diffusion, with Via1 on
+    every source column, so that no Metal1 strap has to cross another. The
+    dummy finger at each end has its gate tied below the diffusion to the
+    source columns on both of its sides.
+    """
+    if kind not in KINDS:
+        raise ValueError(f"unknown device kind '{kind}'")
+    if w < 0.3 or l < tech().rule("Gat_a"):
+        raise ValueError(f"no such device: w {w} um, l {l} um")
+    order = finger_order(fingers)
+    rules = tech().rule
+    cont = rules("Cnt_a")
+    activ_enclosure = rules("Cnt_c")
+    to_gate = rules("Cnt_f")
+    metal_space = rules("M1_b")
+    wide_space = rules("M1_e")
+    poly_enclosure = rules("Cnt_d")
+    metal_end = rules("M1_c1")
+    endcap = rules("Gat_c")
+    via = rules("V1_a")
+    # the long Metal2 strap gives Via1 its endcap sideways, so Mn_c is enough across it
+    via_side = rules("Mn_c")
+    via_strip = snap(via + 2 * rules("V1_c"))
+    if strap < max(via + 2 * via_side, rules("Mn_a")):
+        raise ValueError(f"a strap of {strap} um cannot hold Via1")
+
+    total = len(order) + 2
+    outer = activ_enclosure + cont + to_gate
+    pitch = finger_pitch(l)
+    width = snap(2 * outer + total * l + (total - 1) * (pitch - l))
+    top = snap(y + w)
+    activ = box(cell, "Activ", Rect(x, y, x + width, top))
+
+    def centre(column):
+        return x + activ_enclosure + cont / 2 + column * pitch
+
+    def left(finger):
+        return x + outer + finger * pitch
+
+    # device of each finger counted from the left dummy, and of the drain column left of an even finger
+    device = {finger + 1: name for finger, name in enumerate(order)}
+    drains = {"A": [], "B": []}
+    for column in range(2, total - 1, 2):
+        drains[device[column]].append(centre(column))
+
+    def span(centres):
+        return min(centres) - STRIP / 2, max(centres) + STRIP / 2
+
+    a_left, a_right = span(drains["A"])
+    b_left, b_right = span(drains["B"])
+    drain_a = box(cell, "Metal1", Rect(a_left, top + metal_space, a_right, top + metal_space + strap))
+    drain_b = box(cell, "Metal1", Rect(b_left, y - metal_space - strap, b_right, y - metal_space))
+    middle = y + w / 2
+    source = box(cell, "Metal2", Rect(x, middle - strap / 2, x + width, middle + strap / 2))
+
+    # diffusion columns: contacts, Metal1 strips, Via1 on the sources
+    for column in range(total + 1):
+        cx = centre(column)
+        contacts(cell, Rect(cx - cont / 2, y + activ_enclosure, cx + cont / 2, top - activ_enclosure))
+        if column % 2 or column in (0, total):
+            box(cell, "Metal1", Rect(cx - via_strip / 2, y, cx + via_strip / 2, top))
+            squares(cell, "Via1", Rect(cx - via / 2, source.bottom + via_side, cx + via / 2, source.top - via_side),
+                    via, rules("V1_b"))
+        elif device[column] == "A":
+            box(cell, "Metal1", Rect(cx - STRIP / 2, y, cx + STRIP / 2, drain_a.bottom))
+        else:
+            box(cell, "Metal1", Rect(cx - STRIP / 2, drain_b.top, cx + STRIP / 2, top))
+
+    # gate fingers and contacted poly bars
+    bar_height = cont + 2 * poly_enclosure
+    metal_bar = cont + 2 * metal_end
+    centres = {"A": drain_a.top + wide_space + metal_bar / 2,
+               "B": drain_b.bottom - wide_space - metal_bar / 2}
+    channels = {"A": [], "B": []}
+    gates = {}
+    extent = activ.union(drain_a).union(drain_b)
+    for name in "AB":
+        fingers_of = [finger for finger in device if device[finger] == name]
+        first = left(fingers_of[0])
+        last = left(fingers_of[-1]) + l
+        bar_left = min(first, (first + last) / 2 - bar_height / 2)
+        bar_right = max(last, (first + last) / 2 + bar_height / 2)
+        bar = Rect(bar_left, centres[name] - bar_height / 2, bar_right, centres[name] + bar_height / 2)
+        for finger in fingers_of:
+            if name == "A":
+                box(cell, "GatPoly", Rect(left(finger), y - endcap, left(finger) + l, bar.top))
+            else:
+                box(cell, "GatPoly", Rect(left(finger), bar.bottom, left(finger) + l, top + endcap))
+            channels[name].append(Rect(left(finger), y, left(finger) + l, top))
+        box(cell, "GatPoly", bar)
+        contacts(cell, bar.grown(-poly_enclosure))
+        gates[name] = box(cell, "Metal1", Rect(bar_left - metal_end + poly_enclosure, centres[name] - metal_bar / 2,
+                                               bar_right + metal_end - poly_enclosure, centres[name] + metal_bar / 2))
+        extent = extent.union(bar).union(gates[name])
+
+    # dummy gates: a contacted poly pad below the diffusion, tied to the source columns on both sides
+    dummies = []
+    tie = y - endcap - bar_height / 2
+    for finger, columns in ((0, (0, 1)), (total - 1, (total - 1, total))):
+        middle_x = left(finger) + l / 2
+        dummies.append(box(cell, "GatPoly", Rect(left(finger), tie, left(finger) + l, top + endcap)))
+        pad = box(cell, "GatPoly", Rect(middle_x - bar_height / 2, tie - bar_height / 2,
+                                        middle_x + bar_height / 2, tie + bar_height / 2))
+        contacts(cell, pad.grown(-poly_enclosure))
+        strips = Rect(centre(columns[0]) - via_strip / 2, tie - metal_bar / 2, centre(columns[1]) + via_strip / 2, y)
+        box(cell, "Metal1", strips)
+        extent = extent.union(pad).union(strips)
+
+    if kind == "pmos":
+        box(cell, "pSD", extent.grown(rules("pSD_c")))
+        box(cell, "NWell", activ.grown(rules("NW_c")))
+        extent = extent.grown(rules("pSD_c"))
+    return Pair(kind, order, gates["A"], gates["B"], drain_a, drain_b, source, extent,
+                channels["A"], channels["B"], dummies)
