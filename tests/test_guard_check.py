@@ -3,7 +3,7 @@ import pytest
 
 from chrsize import cli
 from chrsize.layout import check
-from chrsize.layout.draw import GRID, Rect, box, layer_index, ring
+from chrsize.layout.draw import GRID, Rect, box, contacts, layer_index, ring
 from chrsize.layout.guard import WIDTH, guard
 from chrsize.layout.mos import mos
 from chrsize.layout.tech import tech
@@ -41,6 +41,11 @@ def device(kind, ring=None, x=0.0):
             guard(cell, made.extent, ring)
         return made
     return draw
+
+
+def tie(cell, rect):
+    box(cell, "Metal1", rect)
+    contacts(cell, rect.grown(-tech().rule("Cnt_c")))
 
 
 def cut(cell, name, rect):
@@ -117,6 +122,7 @@ def test_ring_one_grid_step_short(tmp_path, capsys, short, status):
         box(cell, "Activ", Rect(outer.left, inner.bottom, inner.left, outer.top))
         box(cell, "Activ", Rect(inner.right, inner.bottom, outer.right, outer.top))
         box(cell, "Activ", Rect(inner.left, inner.top, inner.right - short, outer.top))
+        tie(cell, Rect(outer.left, outer.bottom, outer.right, inner.bottom))
         enclosure = tech().rule("pSD_c1")
         ring(cell, "pSD", outer.grown(enclosure), WIDTH + 2 * enclosure)
 
@@ -133,12 +139,24 @@ def test_ring_joined_only_at_corner_points_fails(tmp_path, capsys):
         box(cell, "Activ", Rect(inner.left, inner.top, inner.right, outer.top))
         box(cell, "Activ", Rect(outer.left, inner.bottom, inner.left, inner.top))
         box(cell, "Activ", Rect(inner.right, inner.bottom, outer.right, inner.top))
+        tie(cell, Rect(inner.left, outer.bottom, inner.right, inner.bottom))
         enclosure = tech().rule("pSD_c1")
         ring(cell, "pSD", outer.grown(enclosure), WIDTH + 2 * enclosure)
 
     status, text = run(capsys, write(tmp_path, "corners", draw))
     assert status == 1, text
     assert "guard ring missing: nmos group" in text
+
+
+@pytest.mark.parametrize("kind, ring_kind", [("nmos", "ptap"), ("pmos", "ntap")])
+def test_ring_without_contacts_fails(tmp_path, capsys, kind, ring_kind):
+    def draw(cell):
+        device(kind, ring_kind)(cell)
+        cell.shapes(layer_index(cell, "Cont")).clear()
+
+    status, text = run(capsys, write(tmp_path, "untied", draw))
+    assert status == 1, text
+    assert f"guard ring missing: {kind} group" in text
 
 
 @pytest.mark.parametrize("kind, wrong", [("nmos", "ntap"), ("pmos", "ptap")])

@@ -85,14 +85,16 @@ def check_file(path):
     poly = flat(layout, top, "GatPoly")
     nwell = flat(layout, top, "NWell")
     implant = flat(layout, top, "pSD")
+    ties = flat(layout, top, "Cont") & flat(layout, top, "Metal1")
 
     # a channel in NWell without pSD is taken as nmos and so needs a p+ ring
     channels = joined(poly & activ)
     pmos = channels.inside(nwell).inside(implant)
     nmos = channels - pmos
+    # a ring counts only where a contact under Metal1 ties it
     rings = {
-        "nmos": holes(joined((activ & implant) - nwell)),
-        "pmos": holes(joined((activ & nwell) - implant)),
+        "nmos": holes(joined((activ & implant) - nwell).interacting(ties)),
+        "pmos": holes(joined((activ & nwell) - implant).interacting(ties)),
     }
 
     name = Path(path).name
