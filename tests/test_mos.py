@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from chrsize.layout.draw import layer_index
+from chrsize.layout.draw import region
 from chrsize.layout.mos import finger_pitch, mos
 from chrsize.layout.tech import tech
 
@@ -11,10 +11,6 @@ def draw(**parameters):
     layout.dbu = 0.001
     cell = layout.create_cell("device")
     return layout, cell, mos(cell, **parameters)
-
-
-def region(cell, name):
-    return db.Region(cell.begin_shapes_rec(layer_index(cell, name)))
 
 
 def test_channels_match_the_request():

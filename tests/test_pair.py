@@ -1,23 +1,11 @@
 import klayout.db as db
 import pytest
 
-from chrsize.layout.draw import layer_index
+from chrsize.layout.draw import region
 from chrsize.layout.pair import finger_order, pair
 
 # Activ is left out: the one diffusion strip would join every net
 CONDUCTORS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2")
-
-
-@pytest.fixture
-def cell():
-    # a cell lives only as long as its layout
-    layout = db.Layout()
-    layout.dbu = 0.001
-    yield layout.create_cell("device")
-
-
-def region(cell, name):
-    return db.Region(cell.begin_shapes_rec(layer_index(cell, name))).merged()
 
 
 def net(cell, name, rect):

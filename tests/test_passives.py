@@ -3,21 +3,9 @@ import pytest
 
 from chrsize.layout.cells import CELLS
 from chrsize.layout.cmim import cmim
-from chrsize.layout.draw import layer_index
+from chrsize.layout.draw import region
 from chrsize.layout.rppd import rppd
 from chrsize.layout.tech import tech
-
-
-@pytest.fixture
-def cell():
-    # a cell lives only as long as its layout
-    layout = db.Layout()
-    layout.dbu = 0.001
-    yield layout.create_cell("device")
-
-
-def region(cell, name):
-    return db.Region(cell.begin_shapes_rec(layer_index(cell, name))).merged()
 
 
 def nm(value):

@@ -106,3 +106,7 @@ def extent(cell, names):
         rect = Rect(bbox.left, bbox.bottom, bbox.right, bbox.top)
         result = rect if result is None else result.union(rect)
     return result
+
+
+def region(cell, name):
+    return db.Region(cell.begin_shapes_rec(layer_index(cell, name))).merged()

@@ -34,7 +34,10 @@ list holds a row.
 ## Layout
 
 Each primitive is a plain function that draws into a klayout.db cell. Layer
-numbers and rule values are read from the kit at run time.
+numbers and rule values are read from the kit at run time. The layers come from
+the kit's KLayout layer table (sg13g2.lyp), because the kit's stream map file
+(sg13g2.map) names only the metals and vias, and the rule values come from the
+rule table of the kit's KLayout DRC deck.
 
 | primitive | parameters | drawing |
 |---|---|---|
