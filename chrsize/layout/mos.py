@@ -18,9 +18,67 @@ class Mos:
     channels: list = field(default_factory=list)
 
 
+def check_device(kind, w, l):
+    if kind not in KINDS:
+        raise ValueError(f"unknown device kind '{kind}'")
+    if w < 0.3 or l < tech().rule("Gat_a"):
+        raise ValueError(f"no such device: w {w} um, l {l} um")
+
+
 def finger_pitch(l):
     rules = tech().rule
     return snap(l + rules("Cnt_a") + 2 * rules("Cnt_f"))
+
+
+def edge_to_gate():
+    rules = tech().rule
+    return snap(rules("Cnt_c") + rules("Cnt_a") + rules("Cnt_f"))
+
+
+def diffusion_width(l, fingers):
+    return snap(2 * edge_to_gate() + fingers * l + (fingers - 1) * (finger_pitch(l) - l))
+
+
+def column_centre(x, l, column):
+    rules = tech().rule
+    return x + rules("Cnt_c") + rules("Cnt_a") / 2 + column * finger_pitch(l)
+
+
+def finger_left(x, l, finger):
+    return x + edge_to_gate() + finger * finger_pitch(l)
+
+
+def bar_heights():
+    """Heights of a contacted poly bar and of the Metal1 over it."""
+    rules = tech().rule
+    return rules("Cnt_a") + 2 * rules("Cnt_d"), rules("Cnt_a") + 2 * rules("M1_c1")
+
+
+def bar_span(first, last):
+    poly, _ = bar_heights()
+    middle = (first + last) / 2
+    return min(first, middle - poly / 2), max(last, middle + poly / 2)
+
+
+def gate_bar(cell, first, last, centre):
+    """Draw a contacted poly bar from first to last, centred at height centre; returns its Metal1."""
+    rules = tech().rule
+    poly, metal = bar_heights()
+    left, right = bar_span(first, last)
+    bar = box(cell, "GatPoly", Rect(left, centre - poly / 2, right, centre + poly / 2))
+    contacts(cell, bar.grown(-rules("Cnt_d")))
+    inset = rules("M1_c1") - rules("Cnt_d")
+    return box(cell, "Metal1", Rect(left - inset, centre - metal / 2, right + inset, centre + metal / 2))
+
+
+def implant(cell, kind, activ, extent):
+    """pSD and n-well of a pmos; returns the extent grown by the implant."""
+    if kind != "pmos":
+        return extent
+    rules = tech().rule
+    box(cell, "pSD", extent.grown(rules("pSD_c")))
+    box(cell, "NWell", activ.grown(rules("NW_c")))
+    return extent.grown(rules("pSD_c"))
 
 
 def mos(cell, kind, w, l, fingers, gate_ends="both", strap=0.5, x=0.0, y=0.0):
@@ -29,36 +87,27 @@ def mos(cell, kind, w, l, fingers, gate_ends="both", strap=0.5, x=0.0, y=0.0):
     Sources are the even diffusion columns and join the strap below, drains the
     odd ones and join the strap above. The gate bars lie outside the straps.
     """
-    if kind not in KINDS:
-        raise ValueError(f"unknown device kind '{kind}'")
+    check_device(kind, w, l)
     if gate_ends not in GATE_ENDS:
         raise ValueError(f"gate_ends must be one of {GATE_ENDS}")
-    if fingers < 1 or w < 0.3 or l < tech().rule("Gat_a"):
-        raise ValueError(f"no such device: w {w} um, l {l} um, {fingers} fingers")
+    if fingers < 1:
+        raise ValueError(f"a device needs at least one finger, not {fingers}")
     rules = tech().rule
     cont = rules("Cnt_a")
     activ_enclosure = rules("Cnt_c")
-    to_gate = rules("Cnt_f")
     metal_space = rules("M1_b")
     wide_space = rules("M1_e")
-    poly_enclosure = rules("Cnt_d")
-    metal_end = rules("M1_c1")
 
-    outer = activ_enclosure + cont + to_gate
-    pitch = finger_pitch(l)
-    width = snap(2 * outer + fingers * l + (fingers - 1) * (pitch - l))
+    width = diffusion_width(l, fingers)
     activ = box(cell, "Activ", Rect(x, y, x + width, y + w))
 
-    source_strap = Rect(x, y - metal_space - strap, x + width, y - metal_space)
-    drain_strap = Rect(x, y + w + metal_space, x + width, y + w + metal_space + strap)
-    box(cell, "Metal1", source_strap)
-    box(cell, "Metal1", drain_strap)
+    source_strap = box(cell, "Metal1", Rect(x, y - metal_space - strap, x + width, y - metal_space))
+    drain_strap = box(cell, "Metal1", Rect(x, y + w + metal_space, x + width, y + w + metal_space + strap))
 
     # diffusion columns: contacts and Metal1 strips to the straps
     for column in range(fingers + 1):
-        centre = x + activ_enclosure + cont / 2 + column * pitch
-        area = Rect(centre - cont / 2, y + activ_enclosure, centre + cont / 2, y + w - activ_enclosure)
-        contacts(cell, area)
+        centre = column_centre(x, l, column)
+        contacts(cell, Rect(centre - cont / 2, y + activ_enclosure, centre + cont / 2, y + w - activ_enclosure))
         if column % 2 == 0:
             strip = Rect(centre - STRIP / 2, source_strap.top, centre + STRIP / 2, y + w)
         else:
@@ -66,34 +115,24 @@ def mos(cell, kind, w, l, fingers, gate_ends="both", strap=0.5, x=0.0, y=0.0):
         box(cell, "Metal1", strip)
 
     # gate fingers and contacted poly bars
-    bar_height = cont + 2 * poly_enclosure
-    metal_bar = cont + 2 * metal_end
-    first = x + outer
-    last = x + outer + (fingers - 1) * pitch + l
-    bar_left = min(first, (first + last) / 2 - bar_height / 2)
-    bar_right = max(last, (first + last) / 2 + bar_height / 2)
-    top_centre = drain_strap.top + wide_space + metal_bar / 2
-    bottom_centre = source_strap.bottom - wide_space - metal_bar / 2
-    poly_top = top_centre + bar_height / 2
-    poly_bottom = bottom_centre - bar_height / 2 if gate_ends == "both" else y - rules("Gat_c")
+    poly, metal = bar_heights()
+    first = finger_left(x, l, 0)
+    last = finger_left(x, l, fingers - 1) + l
+    top_centre = drain_strap.top + wide_space + metal / 2
+    bottom_centre = source_strap.bottom - wide_space - metal / 2
+    poly_top = top_centre + poly / 2
+    poly_bottom = bottom_centre - poly / 2 if gate_ends == "both" else y - rules("Gat_c")
     channels = []
     for finger in range(fingers):
-        left = x + outer + finger * pitch
+        left = finger_left(x, l, finger)
         box(cell, "GatPoly", Rect(left, poly_bottom, left + l, poly_top))
         channels.append(Rect(left, y, left + l, y + w))
-    gates = []
     centres = [top_centre] + ([bottom_centre] if gate_ends == "both" else [])
-    for centre in centres:
-        poly = box(cell, "GatPoly", Rect(bar_left, centre - bar_height / 2, bar_right, centre + bar_height / 2))
-        contacts(cell, poly.grown(-poly_enclosure))
-        gates.append(box(cell, "Metal1", Rect(bar_left - metal_end + poly_enclosure, centre - metal_bar / 2,
-                                              bar_right + metal_end - poly_enclosure, centre + metal_bar / 2)))
+    gates = [gate_bar(cell, first, last, centre) for centre in centres]
 
+    bar_left, bar_right = bar_span(first, last)
     extent = activ.union(Rect(bar_left, poly_bottom, bar_right, poly_top))
     for part in [source_strap, drain_strap] + gates:
         extent = extent.union(part)
-    if kind == "pmos":
-        box(cell, "pSD", extent.grown(rules("pSD_c")))
-        box(cell, "NWell", activ.grown(rules("NW_c")))
-        extent = extent.grown(rules("pSD_c"))
+    extent = implant(cell, kind, activ, extent)
     return Mos(kind, source_strap, drain_strap, gates, extent, channels)

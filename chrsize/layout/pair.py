@@ -1,7 +1,8 @@
 from dataclasses import dataclass, field
 
 from chrsize.layout.draw import Rect, box, contacts, snap, squares
-from chrsize.layout.mos import KINDS, STRIP, finger_pitch
+from chrsize.layout.mos import (STRIP, bar_heights, bar_span, check_device, column_centre, diffusion_width, finger_left,
+                                gate_bar, implant)
 from chrsize.layout.tech import tech
 
 
@@ -47,19 +48,14 @@ def pair(cell, kind, w, l, fingers, strap=0.5, x=0.0, y=0.0):
     dummy finger at each end has its gate tied below the diffusion to the
     source columns on both of its sides.
     """
-    if kind not in KINDS:
-        raise ValueError(f"unknown device kind '{kind}'")
-    if w < 0.3 or l < tech().rule("Gat_a"):
-        raise ValueError(f"no such device: w {w} um, l {l} um")
+    check_device(kind, w, l)
     order = finger_order(fingers)
     rules = tech().rule
     cont = rules("Cnt_a")
     activ_enclosure = rules("Cnt_c")
-    to_gate = rules("Cnt_f")
     metal_space = rules("M1_b")
     wide_space = rules("M1_e")
     poly_enclosure = rules("Cnt_d")
-    metal_end = rules("M1_c1")
     endcap = rules("Gat_c")
     via = rules("V1_a")
     # the long Metal2 strap gives Via1 its endcap sideways, so Mn_c is enough across it
@@ -69,17 +65,15 @@ def pair(cell, kind, w, l, fingers, strap=0.5, x=0.0, y=0.0):
         raise ValueError(f"a strap of {strap} um cannot hold Via1")
 
     total = len(order) + 2
-    outer = activ_enclosure + cont + to_gate
-    pitch = finger_pitch(l)
-    width = snap(2 * outer + total * l + (total - 1) * (pitch - l))
+    width = diffusion_width(l, total)
     top = snap(y + w)
     activ = box(cell, "Activ", Rect(x, y, x + width, top))
 
     def centre(column):
-        return x + activ_enclosure + cont / 2 + column * pitch
+        return column_centre(x, l, column)
 
     def left(finger):
-        return x + outer + finger * pitch
+        return finger_left(x, l, finger)
 
     # device of each finger counted from the left dummy, and of the drain column left of an even finger
     device = {finger + 1: name for finger, name in enumerate(order)}
@@ -111,8 +105,7 @@ def pair(cell, kind, w, l, fingers, strap=0.5, x=0.0, y=0.0):
             box(cell, "Metal1", Rect(cx - STRIP / 2, drain_b.top, cx + STRIP / 2, top))
 
     # gate fingers and contacted poly bars
-    bar_height = cont + 2 * poly_enclosure
-    metal_bar = cont + 2 * metal_end
+    bar_height, metal_bar = bar_heights()
     centres = {"A": drain_a.top + wide_space + metal_bar / 2,
                "B": drain_b.bottom - wide_space - metal_bar / 2}
     channels = {"A": [], "B": []}
@@ -120,10 +113,9 @@ def pair(cell, kind, w, l, fingers, strap=0.5, x=0.0, y=0.0):
     extent = activ.union(drain_a).union(drain_b)
     for name in "AB":
         fingers_of = [finger for finger in device if device[finger] == name]
-        first = left(fingers_of[0])
-        last = left(fingers_of[-1]) + l
-        bar_left = min(first, (first + last) / 2 - bar_height / 2)
-        bar_right = max(last, (first + last) / 2 + bar_height / 2)
+        first, last = left(fingers_of[0]), left(fingers_of[-1]) + l
+        gates[name] = gate_bar(cell, first, last, centres[name])
+        bar_left, bar_right = bar_span(first, last)
         bar = Rect(bar_left, centres[name] - bar_height / 2, bar_right, centres[name] + bar_height / 2)
         for finger in fingers_of:
             if name == "A":
@@ -131,10 +123,6 @@ def pair(cell, kind, w, l, fingers, strap=0.5, x=0.0, y=0.0):
             else:
                 box(cell, "GatPoly", Rect(left(finger), bar.bottom, left(finger) + l, top + endcap))
             channels[name].append(Rect(left(finger), y, left(finger) + l, top))
-        box(cell, "GatPoly", bar)
-        contacts(cell, bar.grown(-poly_enclosure))
-        gates[name] = box(cell, "Metal1", Rect(bar_left - metal_end + poly_enclosure, centres[name] - metal_bar / 2,
-                                               bar_right + metal_end - poly_enclosure, centres[name] + metal_bar / 2))
         extent = extent.union(bar).union(gates[name])
 
     # dummy gates: a contacted poly pad below the diffusion, tied to the source columns on both sides
@@ -150,9 +138,6 @@ def pair(cell, kind, w, l, fingers, strap=0.5, x=0.0, y=0.0):
         box(cell, "Metal1", strips)
         extent = extent.union(pad).union(strips)
 
-    if kind == "pmos":
-        box(cell, "pSD", extent.grown(rules("pSD_c")))
-        box(cell, "NWell", activ.grown(rules("NW_c")))
-        extent = extent.grown(rules("pSD_c"))
+    extent = implant(cell, kind, activ, extent)
     return Pair(kind, order, gates["A"], gates["B"], drain_a, drain_b, source, extent,
                 channels["A"], channels["B"], dummies)
