@@ -1,0 +1,137 @@
+import functools
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from chrsize import pdk
+
+LOG = "run.log"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(r"^\s*([A-Za-z_@][^\s=]*)\s*=(.*)$")
+# measure results may carry the crossing points after the value, as in 'tdelay = 1e-10 targ= 2e-9 trig= 1e-9'
+TRAILER = re.compile(rf"^(?:\s+\w+=\s*{NUMBER})*\s*$")
+# ngspice exits 0 after many errors, so its output is scanned as well
+MARKS = (
+    re.compile(r"Error"),
+    re.compile(r"ERROR"),
+    re.compile(r"error:"),
+    re.compile(r"could not find", re.IGNORECASE),
+    re.compile(r"Warning from checkvalid"),
+    re.compile(r"no simulations run"),
+    re.compile(r"simulation\(s\) aborted"),
+)
+
+
+class SimulationError(pdk.KitError):
+    pass
+
+
+def spiceinit():
+    path = pdk.kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise pdk.KitError(f"ngspice start-up file not found: {path}")
+    return path
+
+
+def prepare(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(spiceinit(), folder / ".spiceinit")
+    return folder
+
+
+def environment():
+    environ = pdk.tool_env()
+    environ["OMP_NUM_THREADS"] = "1"
+    return environ
+
+
+def run(folder, deck, outputs=(), name="deck.sp"):
+    folder = prepare(folder)
+    # an output left by an earlier run must not pass for this one's
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    (folder / name).write_text(deck)
+    log = folder / LOG
+    try:
+        with open(log, "w") as stream:
+            result = subprocess.run(
+                ["ngspice", "-b", name], cwd=folder, env=environment(), stdout=stream, stderr=subprocess.STDOUT
+            )
+    except FileNotFoundError:
+        raise SimulationError(f"ngspice not found on PATH (run folder {folder})") from None
+    text = log.read_text(errors="replace")
+    check(text, folder, result.returncode)
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise SimulationError(f"ngspice in {folder} wrote no {output} (see {log})")
+    return text
+
+
+def check(text, folder, status=0):
+    for line in text.splitlines():
+        if any(mark.search(line) for mark in MARKS):
+            raise SimulationError(f"ngspice failed in {folder}: {line.strip()}")
+    if status != 0:
+        lines = [line.strip() for line in text.splitlines() if line.strip()]
+        last = lines[-1] if lines else "no output"
+        raise SimulationError(f"ngspice exited with status {status} in {folder}: {last}")
+
+
+def number(text):
+    # nan and inf are refused, because an undecided figure is never a pass
+    if not re.fullmatch(NUMBER, text):
+        raise ValueError(text)
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(text)
+    return value
+
+
+def figures(text, names=(), source="ngspice output"):
+    result = {}
+    for count, line in enumerate(text.splitlines(), 1):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, rest = match.groups()
+        parts = rest.strip().split(None, 1)
+        try:
+            if not parts:
+                raise ValueError(rest)
+            value = number(parts[0])
+            if len(parts) > 1 and not TRAILER.match(" " + parts[1]):
+                raise ValueError(parts[1])
+        except ValueError:
+            raise SimulationError(f"{source} line {count} does not parse: {line.strip()}") from None
+        if name in result and result[name] != value:
+            raise SimulationError(f"{source} gives {name} twice: {result[name]} and {value}")
+        result[name] = value
+    missing = [name for name in names if name not in result]
+    if missing:
+        raise SimulationError(f"{source} lacks {', '.join(missing)}")
+    return result
+
+
+def temperature(text, source="ngspice output"):
+    found = re.findall(rf"Doing analysis at TEMP = ({NUMBER})", text)
+    if not found:
+        raise SimulationError(f"{source} does not state the temperature of its analysis")
+    values = {float(value) for value in found}
+    if len(values) != 1:
+        raise SimulationError(f"{source} ran at more than one temperature: {sorted(values)}")
+    return values.pop()
+
+
+@functools.lru_cache(maxsize=1)
+def version():
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, env=environment())
+    except FileNotFoundError:
+        raise SimulationError("ngspice not found on PATH") from None
+    found = re.search(r"ngspice-\S+", result.stdout)
+    if result.returncode != 0 or not found:
+        raise SimulationError(f"ngspice -v gave no version: {result.stdout.strip() or result.stderr.strip()}")
+    return found.group(0)
