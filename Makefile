@@ -7,8 +7,10 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 # the source tree comes first, so that a planted fault in a copy of the project is what runs
 CHRSIZE := PYTHONPATH=$(CURDIR) $(PYTHON) -m chrsize
 PRIMS := prim_nmos prim_pmos prim_pair prim_rppd prim_cmim
+# the sign-off corners: process and temperature in pairs
+LUT_CORNERS := mos_tt:27 mos_ss:85 mos_ff:-40
 
-.PHONY: install lna layout check-layout test signoff clean
+.PHONY: install lna lut size netlist layout check-layout test signoff clean
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv --system-site-packages $(VENV)
@@ -17,7 +19,20 @@ $(VENV)/installed: pyproject.toml
 
 install: $(VENV)/installed
 
-lna: install layout check-layout
+lna: install lut size netlist layout check-layout
+
+lut: install
+	for pair in $(LUT_CORNERS); do \
+	  for model in "" --rf; do \
+	    $(CHRSIZE) lut --dev sg13_lv_nmos,sg13_lv_pmos --corners $${pair%%:*} --temp=$${pair##*:} $$model || exit 1; \
+	  done; \
+	done
+
+size: install
+	$(CHRSIZE) size lna --spec specs/lna_5g.toml
+
+netlist: install
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m chrsize.netlist
 
 layout:
 	$(CHRSIZE) layout $(PRIMS)

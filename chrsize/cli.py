@@ -4,8 +4,6 @@ import sys
 from chrsize import pdk
 
 LATER = {
-    "lut": "chrsize lut is not built yet",
-    "size": "chrsize size is not built yet",
     "sim": "chrsize sim is not built yet",
     "diag": "chrsize diag is not built yet",
 }
@@ -26,6 +24,18 @@ def layout(args):
     return 0
 
 
+def lut(args):
+    from chrsize import lut
+
+    return lut.main(args)
+
+
+def sizing(args):
+    from chrsize import size
+
+    return size.main(args)
+
+
 def parser():
     result = argparse.ArgumentParser(prog="chrsize", description="Sizes, simulates, lays out and diagnoses the LNA.")
     result.add_argument("--kit", default=pdk.KIT, help="process kit under PDK_ROOT")
@@ -34,6 +44,24 @@ def parser():
     drawing.add_argument("names", nargs="+", help="cell names, 'prims' for every test cell, or check GDS...")
     drawing.add_argument("--out", default="build/gds", help="folder for the GDS files")
     drawing.set_defaults(run=layout)
+    tables = verbs.add_parser("lut", help="sweep devices in ngspice and store gm/ID lookup tables")
+    tables.add_argument("--dev", required=True, help="sg13_lv_nmos, sg13_lv_pmos, or both comma-separated")
+    tables.add_argument("--l", default="0.13,0.2,0.4,1.0", help="comma-separated channel lengths in um")
+    tables.add_argument("--corners", default="mos_tt", help="comma-separated from mos_tt, mos_ss, mos_ff")
+    tables.add_argument("--temp", default="27", help="comma-separated temperatures in C")
+    tables.add_argument("--rf", action="store_true", help="use the RF model (rfmode=1)")
+    tables.add_argument("--pre-layout", type=int, choices=(0, 1), help="pre_layout of the RF model, 1 unless given")
+    tables.add_argument("--finger-width", type=float, default=5.0, help="finger width in um of the two-finger unit")
+    tables.add_argument("--jobs", type=int, help="worker count, the machine's cores unless given")
+    tables.add_argument("--out", default="build/lut", help="folder for the tables")
+    tables.set_defaults(run=lut)
+    sizer = verbs.add_parser("size", help="size a block from its specification and the lookup tables")
+    sizer.add_argument("block", help="the block to size: lna")
+    sizer.add_argument("--spec", default="specs/lna_5g.toml", help="specification and sizing targets")
+    sizer.add_argument("--lut", default="build/lut", help="folder of the lookup tables")
+    sizer.add_argument("--out", default="design/lna_sizes.toml", help="sizes file to write")
+    sizer.add_argument("--schematic", default="xschem/lna.sch", help="schematic that receives the values, or none")
+    sizer.set_defaults(run=sizing)
     for verb, text in LATER.items():
         later = verbs.add_parser(verb, help=text)
         later.add_argument("rest", nargs=argparse.REMAINDER)

@@ -51,8 +51,11 @@ First review
      - M3 is driven from x through its own cap_cmim C3 and biased from the M2
        bias line, so gm3/gm2 is the width ratio at every corner and mismatch
        sample.
-     - ``chrsize size lna`` prints I3 at every corner, and ``chrsize sim lna``
-       runs the corners and the mismatch samples. Neither is built yet.
+     - xschem/lna.sch drives M3 through C3 and biases it from the M2 replica
+       line through RG3, and tests/test_netlist.py holds the exported pins of
+       M3, C3 and RG3 to that. ``chrsize size lna`` prints I3 at tt,
+       slow_hot and fast_cold. The corners and mismatch samples of
+       ``chrsize sim lna`` are not built yet.
    * - R3 (L2, O1)
      - M4's current was whatever balanced three separately set currents at z.
        I4 fell from 3.0 mA at tt to 2.1 mA at slow_hot, the imbalance made the
@@ -61,8 +64,10 @@ First review
      - serious
      - I4 comes from a PMOS source mirrored from the reference. The M5 mirror
        ratio is derived from W2 + W3, so I5 - I2 - I3 stays near zero.
-     - ``chrsize size lna`` prints I4 and I5 - I2 - I3 at every corner. It is
-       not built yet.
+     - ``chrsize size lna`` sizes M7 as a copy of the reference's signal
+       line and M5 from I2 + I3 at whole units, and prints I4 and
+       I5 - I2 - I3 at tt, slow_hot and fast_cold. The imbalance is not yet
+       compared with a simulation, which comes with ``chrsize sim lna``.
    * - R4 (O1)
      - M1 runs out of headroom. VDS1 is 0.30 V at tt, and at slow_hot the drop
        ``I1 * (R1 + RB)`` reaches 1.07 V, which leaves 0.07 V and M1 in
@@ -71,7 +76,12 @@ First review
      - Sizing holds every VDS at VDsat + 0.1 V or more at slow_hot and
        fast_cold, from those corners' LUTs, and prints VDS1 and V(x) at every
        corner.
-     - The headroom check of ``chrsize size lna``, not built yet.
+     - The headroom table of ``chrsize size lna``, which fails the sizing
+       when any device, bias replicas and feeds included, has less than
+       VDsat + 0.1 V at tt, slow_hot (1.14 V, wcs rppd, 85 C) or fast_cold.
+       tests/test_size.py checks the worst row with the devices in both
+       orders, and tests/test_size_lna.py checks the sizing's operating point
+       against ngspice's .op of the exported netlist at tt and slow_hot.
    * - R5 (O2)
      - The sizing relations left out RB. With RB at 150 ohm, cancellation
        needs ``gm3 * R1 = gm2 * 37.5 ohm``, gmz is 1.5 gm2 so the gain formula
@@ -80,9 +90,11 @@ First review
      - serious
      - The topology table of the plan gives the relations with RB, and sizing
        solves those. S4 below corrects one of its rows.
-     - The tracking test of ``chrsize size lna``, which holds the predictions
-       to ngspice at tt within 1 dB of gain, 2 dB of S11 and 1 dB of NF. It is
-       not built yet.
+     - tests/test_size.py checks the cancellation condition and gmz with and
+       without RB (RB at 150 ohm gives gm3 R1 = 37.5 gm2 and gmz = 1.5 gm2),
+       and the small-signal model's gain, input conductance and the
+       cancellation of M1's noise against closed forms. The tracking test
+       against ngspice comes with ``chrsize sim lna`` and is not built yet.
    * - R6 (L3, B2)
      - The input conductance follows rppd while Rs is fixed, 22.6 to 31.0 mS
        over the corners, so S11 fails at fast_cold with -9.27 dB. At tt there
@@ -95,9 +107,13 @@ First review
        window with the same margin kept for extraction. Cc is about 1 pF with
        its bottom plate on the M2 side. Sizing predicts S11 at both ends of the
        window.
-     - The S11 prediction of ``chrsize size lna``, then the sp bench of
-       ``chrsize sim lna`` on the extracted netlist of the lna layout at every
-       corner. None of these is built yet.
+     - ``chrsize size lna`` predicts S11 at tt and at both ends of the
+       input-conductance window, fails the sizing when the input conductance
+       leaves the window at any sign-off corner or when the input capacitance
+       with 30 fF kept for the layout exceeds the budget at either end, at 2
+       and 5.8 GHz. tests/test_size.py checks the budget against the plan's
+       366 fF and 385 fF and the window just inside and just outside each
+       end. The sp bench on the extracted netlist is not built yet.
    * - R7 (B3)
      - The source impedance of the bias lines was left out. A 1 kohm source
        behind the M1 gate pulled the -3 dB edge to 2.24 GHz, and a 1:18 PMOS
@@ -105,8 +121,11 @@ First review
      - serious
      - Every gate line leaves the reference through an RC filter with at least
        2 pF of cap_cmim bypass, counted in the area plan.
-     - The ac and noise benches of ``chrsize sim lna`` with the full bias
-       circuit, and the area row of the lna layout. Neither is built yet.
+     - xschem/lna.sch filters every gate line (g1, vb2 and vbp) through an
+       rppd into a 2 pF cap_cmim, which ``chrsize size lna`` sizes from the
+       specification's bypass value and tests/test_netlist.py holds to the
+       connection table. The ac and noise benches with the full bias and the
+       area row of the layout are not built yet.
    * - R8 (O3)
      - The sp bench loaded out with a 50 ohm port. That cut the loop gain of
        the output stage from about 9 to 1.5 and added about 140 fF of Miller
@@ -147,10 +166,12 @@ First review
      - Every kit tool starts with PDK=ihp-sg13g2 and PDK_ROOT set. The netlist
        step fails on any missing-symbol message, and a test compares the
        exported devices and sizes with design/lna_sizes.toml.
-     - Partly covered now. chrsize/pdk.py sets PDK and PDK_ROOT for every kit
-       tool, and a missing kit or a wrong kit name stops with a non-zero exit,
-       which tests/test_pdk.py checks. The missing-symbol failure and the
-       device comparison belong to the LNA schematic, not built yet.
+     - chrsize/pdk.py sets PDK and PDK_ROOT for every kit tool, and a missing
+       kit or a wrong kit name stops with a non-zero exit (tests/test_pdk.py).
+       ``make netlist`` fails on any missing-symbol, error or warning line of
+       xschem, and tests/test_netlist.py exports with PDK=sky130A in the
+       calling environment, plants a misspelled symbol, and compares every
+       exported device, size and pin with design/lna_sizes.toml both ways.
    * - R12 (B5)
      - The input device L and R1 both act through ``gm1 * R1``, so their gain
        and phase curves are nearly collinear, at about 103 and 104 degrees at
@@ -272,8 +293,12 @@ these rules is built yet, so each case stands as a row in signoff/pending.
        ``4 / (R gmz^2 Rs)`` for a resistor there. A test compares each
        predicted contribution with the .noise breakdown as well as the total
        NF.
-     - ``chrsize size lna`` and its tracking test.
-       ``chrsize:size``
+     - chrsize/size.py carries the 4 in its relations, and
+       tests/test_size.py holds the small-signal model's share of a device on
+       z to ``4 gamma gm / (gmz^2 Rs)`` and checks that M2 written as a device
+       on z gives M2's own row. The comparison of each predicted contribution
+       with the .noise breakdown comes with ``chrsize sim lna``.
+       ``chrsize:sim``
    * - S5
      - With the averaging and window of R10, a correct design fails the
        trnoise check about one run in five, and at three corners nearly half
@@ -287,3 +312,61 @@ these rules is built yet, so each case stands as a row in signoff/pending.
        0.14 dB. Its run time is measured again.
      - The trnoise bench.
        ``chrsize:bench:trnoise``
+
+Review of the gm-boosted candidate
+==================================
+
+One reviewer read the plan after the gm-boosted candidate led the topology
+study, and simulated its leading deck. The block drawn now is the plan's first
+topology, so each case is entered with what holds for this schematic and what
+waits for the study that may choose the boosted stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - case
+     - rule of the part
+     - test, run or pending row
+   * - T1
+     - S11 read on a logarithmic grid with no point between 5.63 and 5.85 GHz
+       read -10.02 dB where a linear grid reads -9.97 dB at 5.8 GHz, and the
+       boosted input's budget was written for the wrong conductance.
+     - Every S11 figure uses a grid that holds 2 and 5.8 GHz exactly, and the
+       budget is written for the chosen input with 30 fF kept at both ends of
+       the window.
+     - ``chrsize size lna`` reads S11 on a 10 MHz linear grid from 2 to
+       5.8 GHz and checks the budget of the first topology's input,
+       gm1 + gmb1 + 1/RB, at both window ends and both band edges with the
+       30 fF reserve. tests/test_size.py gives the prediction an input that
+       fails only at 5.8 GHz and expects the fail. The sp bench is not built
+       yet. ``chrsize:bench:sp``
+   * - T2
+     - The study's figures had no layout margin.
+     - Every figure names its form, the schematic form (pre_layout=1) or
+       pre_layout=0 with at least 30 fF at in and 10 fF on x and out.
+     - ``chrsize size lna`` prints its predictions as the schematic form,
+       pre_layout=1, from tables swept with rfmode=1 and pre_layout=1. The
+       study and the datasheet are not written yet. ``chrsize:study``
+   * - T3
+     - The drop across R1 and RB left M1 no headroom at slow_hot, and R1
+       moved V(in) against the premise of the diagnosis signature.
+     - VDS at least VDsat + 0.1 V on every device, replicas and feeds
+       included, at 1.14 V with wcs rppd at slow_hot.
+     - The headroom table of ``chrsize size lna`` fails the sizing otherwise,
+       at all three sign-off corners, and tests/test_size_lna.py checks its
+       operating point against ngspice at tt and slow_hot. The check that R1
+       leaves V(in) within the readout resolution belongs to the diagnosis.
+       ``chrsize:diag``
+   * - T4
+     - The bias sections described another circuit, and a self-biased output
+       stage drew 1.7 mA more at fast_cold.
+     - Every branch current comes from the reference, the output stage from a
+       reference-mirrored PMOS source, every gate line from a reference line,
+       and the crossings run with that bias.
+     - xschem/lna.sch feeds M5 and M7 from the reference's signal line (MB10
+       into MB9), M2 and M3 from the M2 replica line and M1 from the M1
+       replica over RBR, each line filtered into 2 pF. The crossings and the
+       bias of a boosted stage wait for the study. ``chrsize:crossings``,
+       ``chrsize:study``

@@ -7,22 +7,25 @@ sg13_lv_pmos devices, rppd resistors and cap_cmim capacitors, and runs from
 signed off against its locked specification, is the proof that the tool works.
 
 The tool has one command, `chrsize`, with the verbs `lut`, `size`, `sim`,
-`layout` and `diag`. This release draws the layout primitives (mos, pair,
-rppd, cmim and guard) and their five test cells, and checks the guard rings
-of any GDS. The other verbs, the block and its views are not built yet, and
-each stands as a row in signoff/pending.
+`layout` and `diag`. This release builds the lookup tables of both devices,
+sizes the block's first topology from its specification, writes the sizes into
+the xschem schematic and exports its netlist, draws the layout primitives (mos,
+pair, rppd, cmim and guard) and their five test cells, and checks the guard
+rings of any GDS. The benches, the other verbs, the block's layout and its
+views are not built yet, and each stands as a row in signoff/pending.
 
 ## Set-up on a fresh machine
 
 | command | what it does |
 |---|---|
-| `make lna` | installs the package in build/venv and runs the main job: the test cells under build/gds/ and the guard-ring check |
+| `make lna` | installs the package in build/venv and runs the main job: the lookup tables, the sizing, the schematic netlist, the test cells under build/gds/ and the guard-ring check |
 | `make test` | installs the test dependencies and runs the tests |
 
 ## Tools the project needs
 
 The machine's process kit ihp-sg13g2 under `$PDK_ROOT`, KLayout with its
-Python module, Magic, Netgen and ngspice, and the sign-off command `signoff`.
+Python module, Magic, Netgen, ngspice and xschem, and the sign-off command
+`signoff`.
 chrsize and the Makefile start every kit tool with `PDK=ihp-sg13g2` and
 `PDK_ROOT` set, because the shell may name another kit.
 
@@ -30,6 +33,106 @@ chrsize and the Makefile start every kit tool with `PDK=ihp-sg13g2` and
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is a row of signoff/pending, and the block is not signed off while that
 list holds a row.
+
+## The block
+
+The LNA is the plan's first topology. M1 is a common-gate input device whose
+source is the input pin, with RB as the DC path of the input and R1 as its load
+at node x. M2, the cancelling device, is driven from the input through Cc, and
+M3, the summing device, from x through C3. Both sink current from node z, where
+the channel noise of M1 cancels when gm3 R1 = gm2 Rs RB / (Rs + RB). M4, Rf and
+RL4 form the shunt-feedback output stage, M5 delivers the current of M2 and M3
+into z, and M7 carries most of the M4 current.
+
+| port | direction | description |
+|---|---|---|
+| in | input | RF input, 50 ohm, biased inside the block |
+| out | output | RF output, drives 200 fF |
+| vdd | supply | 1.2 V, 1.14 V to 1.26 V |
+| vss | ground | also the substrate |
+
+The bias is a constant-gm reference (MB1 to MB4 with RREF) with a start-up
+branch (MS1 to MS3). Three lines leave it, each through an rppd into a 2 pF
+cap_cmim.
+
+| line | made by | sets |
+|---|---|---|
+| g1 | MB7 into the M1 replica MB8 over RBR, a scaled RB | M1 |
+| vb2 | MB5 into the M2 replica MB6 | M2 and M3, through RG2 and RG3 |
+| vbp | MB10 into the pmos diode MB9 | M5 and M7 |
+
+The reference's own pmos line keeps the replica feeds at a low VDsat, and the
+signal line lets M5 and M7 run at a low gm/ID for their noise. Every
+signal-path device is the kit's RF symbol (rfmode=1) in units of two fingers,
+and every bias device has whole fingers of the same width, so that the lookup
+tables hold for each of them.
+
+design/lna_sizes.toml holds every device value and is written by the sizing.
+`make netlist` writes its values into xschem/lna.sch and exports
+build/netlist/lna.spice with `xschem -n -s -q -x`, the kit's xschemrc and
+PDK=ihp-sg13g2, as `.subckt lna in out vdd vss`. It creates $HOME/.xschem when
+it is missing, and fails on any error, warning or missing-symbol line of
+xschem, on an empty netlist and on a netlist without that subcircuit line.
+tests/test_netlist.py compares every exported device, size and pin with the
+sizes file in both directions.
+
+## Sizing
+
+`chrsize size lna --spec specs/lna_5g.toml` sizes the block from the
+specification and the lookup tables of tt, slow_hot and fast_cold, with the RF
+tables for the signal path. It writes design/lna_sizes.toml and the values of
+xschem/lna.sch.
+
+| option | meaning | default |
+|---|---|---|
+| --spec | specification and sizing targets | specs/lna_5g.toml |
+| --lut | folder of the lookup tables | build/lut |
+| --out | sizes file | design/lna_sizes.toml |
+| --schematic | schematic that receives the values, or none | xschem/lna.sch |
+
+The sizing follows the gm/ID method. It sets the reference and its lines
+first, then M4 at its gm/ID with z and out at VGS4, M2 at its current and
+gm/ID at that voltage, and M1 from the input conductance target, gm1 + gmb1 +
+1/RB, at its gm/ID. R1 follows from the VDS1 target, and M3 from the
+cancellation condition at a whole number of units, after which R1 is set again
+so that the condition holds exactly. M5 is sized from I2 + I3 and M7 from the
+M4 current that RL4 does not carry. Rf comes from the gain relation gmz Rf A /
+(1 + A). Each mirror copy and replica is sized at its own VDS, and every width
+is rounded to whole fingers or units before the currents are taken again.
+
+It then solves the DC operating point at each sign-off corner from that
+corner's tables, rppd and cap_cmim values and supply, and predicts gain, NF,
+S11, the -3 dB edge and the supply current from a small-signal model of the
+signal path. The predictions are made at tt, at both ends of the
+input-conductance window and at slow_hot and fast_cold. They are of the
+schematic form (pre_layout=1) without wiring, and the S11 budget keeps 30 fF of
+input capacitance for the layout. A noise table gives the excess noise factor
+of each source at 5.2 GHz.
+
+The sizing fails, prints each failure and writes nothing when a device has
+less than VDsat + 0.1 V of VDS at any of the three corners, when the input
+conductance leaves its window at any corner, when the input capacitance with
+the reserve exceeds the budget at either end of the window at 2 or 5.8 GHz, or
+when the start-up device MS2 sinks less than five times the current of the
+pull-up MS3. A missing or garbled specification, a missing table and an
+unknown block stop it with a message.
+
+The committed sizes give these predictions, printed by `make lut size` on this
+tree. They miss four rows of the specification, and the topology study is
+where the block is meant to close them.
+
+| figure | limit | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| gain at 5.2 GHz (dB) | at least 15 | 11.06 | 9.51 | 11.90 |
+| NF at 5.2 GHz (dB) | at most 4.5 | 8.38 | 9.27 | 7.53 |
+| S11, 2 to 5.8 GHz (dB) | at most -10 | -11.83 | -12.07 | -11.72 |
+| -3 dB edge (GHz) | at least 5.8 | 6.32 | 5.52 | 7.11 |
+| supply current (mA) | at most 12 | 8.89 | 7.97 | 9.77 |
+
+tests/test_size_lna.py holds the sizing's operating point to ngspice's .op of
+the exported netlist, within 10 mV on the node voltages and 2 percent on the
+supply current, at tt and slow_hot. The predicted figures are not yet held to
+simulation. That comparison comes with the benches of `chrsize sim`.
 
 ## Layout
 
@@ -52,13 +155,115 @@ rule table of the kit's KLayout DRC deck.
 place when a MOS group lacks a closed ring of its kind. The test cells'
 schematics are written apart from the layout, in cells/.
 
+## LUT
+
+`chrsize lut --dev sg13_lv_nmos --l 0.13,0.2,0.4` sweeps a device in ngspice
+and stores lookup tables for the gm/ID sizing step. The swept unit is one
+instance of two fingers (ng=2), and every per-width quantity is divided by its
+total width, twice the finger width. Each device, corner and temperature runs
+as one ngspice process, which loads the PSP models once and sweeps one instance
+for each length and VSB on shared gate and drain sources. Every process has a
+run folder of its own under OUT/run/ with the kit's .spiceinit and one thread,
+a pool of workers runs the processes, and one line is printed as each finishes.
+
+| option | meaning | default |
+|---|---|---|
+| --dev | sg13_lv_nmos, sg13_lv_pmos, or both comma-separated | required |
+| --l | comma-separated channel lengths in um, from 0.13 to 10 | 0.13,0.2,0.4,1.0 |
+| --corners | comma-separated from mos_tt, mos_ss and mos_ff | mos_tt |
+| --temp | comma-separated temperatures in C, each swept at every corner | 27 |
+| --rf | the RF model, rfmode=1 | off |
+| --pre-layout | pre_layout of the RF model, 0 or 1, given only with --rf | 1 |
+| --finger-width | finger width in um of the unit, from 0.15 to 10 | 5.0 |
+| --jobs | worker count, at most the machine's cores | the machine's cores |
+| --out | folder for the tables | build/lut |
+
+A temperature list that begins with a negative value is given with an equals
+sign, as in `--temp=-40,27,85`, because otherwise the option parser takes it
+for an option of its own.
+
+The grid is VGS from 0 to 1.3 V in 25 mV steps, VDS from 0 to 1.3 V in 50 mV
+steps, VSB of 0, 0.15, 0.3 and 0.45 V, and the listed lengths. For the pmos
+every voltage is a magnitude (VSG, VSD and VBS), so both devices are looked up
+alike. Each table is written as OUT/DEV_CORNER_TEMP.npz, with TEMP written as
+27C, 85C or m40C and _rf added for the RF model, for example
+build/lut/sg13_lv_nmos_mos_ss_85C.npz. It goes to a temporary file in the same
+folder first and is then renamed, so a failed run leaves the previous table in
+place.
+
+Every array has the shape (L, VSB, VGS, VDS) and SI units, except the length
+axis l, which is in um.
+
+| key | quantity |
+|---|---|
+| l, vsb, vgs, vds | axes |
+| id_w | ID/W (A/m) |
+| gm_id | gm/ID (1/V) |
+| gm_gds | gm/gds |
+| ft | gm / (2 pi Cgg) (Hz) |
+| cgg_w, cgs_w, cgd_w, cdb_w, csb_w | Cgg/W, Cgs/W, Cgd/W, Cdb/W and Csb/W (F/m) |
+| gm_w, gds_w, gmb_w | gm/W, gds/W and gmb/W (S/m) |
+| gmb_gm | gmb/gm |
+| vdsat | VDsat of the model (V) |
+| gamma | channel noise factor sid / (4 k T gm), with T the temperature of the run |
+| vth | threshold voltage (V) |
+| rg_w | gate resistance of one unit times its width (ohm m), so that m units of total width W have rg_w / W |
+
+The capacitances come from the PSP operating point as Cgg = cgg + cgsol +
+cgdol, Cgs = cgs + cgsol, Cgd = cgd + cgdol, Cdb = cjd + cbd and Csb = cjs +
+cbs. The model's
+cgg leaves out the overlap, and an ac run sees the whole sum at the gate.
+Ratios are NaN where ID or gm is not positive, which includes every point at
+VDS = 0. Each file also stores dev, corner, temp, rf, pre_layout,
+finger_width, ng, ngspice_version and kit.
+
+### Lookup
+
+| call | result |
+|---|---|
+| load(dev, corner, temp, rf, folder, pre_layout) | the table, whose metadata must match the request |
+| lookup(quantity, vgs, vds, l, vsb) | multilinear interpolation in VGS, VDS, VSB and L, linear in L between the listed lengths |
+| vgs_at(quantity, value, vds, l, vsb) | VGS at which a quantity monotonic in VGS takes the value, for gm_id on the branch above its peak |
+| density(gm_id, l, vds, vsb) | ID/W at that gm/ID |
+| at_gm_id(quantity, gm_id, l, vds, vsb) | any quantity at the VGS of that gm/ID |
+
+A missing table fails with the command that makes it. A point outside the grid,
+a gm/ID above the peak and a point where the quantity has no value raise
+LutError.
+
+On a listed length the lookup between grid lines (VGS 0.6125 V, VDS 0.625 V,
+VSB 0.075 V, mos_tt, 27 C) is within 0.9 percent of a direct ngspice operating
+point for id_w and within 0.3 percent for gm_id, ft, cgg_w, cdb_w, csb_w and
+gamma, for both devices. Halfway between 0.13 and 0.2 um the interpolation,
+being linear in L, is off by up to 4.4 percent on the nmos and by up to 20
+percent (fT) on the pmos, so a length that the design uses belongs in --l. These errors are printed
+by `python3 -m pytest -q -s tests/test_lut.py -k lookup`.
+
+### Runs
+
+chrsize/ngspice.py runs every deck with `ngspice -b` in its run folder and
+keeps the output in run.log. Because ngspice exits 0 after many errors, a run
+also fails on an output line with Error, error: or could not find, and on a
+missing output file.
+
+`python3 scripts/lut_benchmark.py` sweeps the default lengths for both devices
+at mos_tt, mos_ss and mos_ff at 27 C, six processes on the 8 cores of this
+machine, in 1.95 s of wall time, with each ngspice process taking 1.0 to 1.7 s.
+
 ## Repository
 
 | path | content |
 |---|---|
 | chrsize/ | the package |
+| specs/lna_5g.toml | the specification and the sizing targets |
+| design/lna_sizes.toml | every device value, written by `chrsize size lna` |
+| xschem/ | lna.sch and lna.sym |
+| scripts/ | lut_benchmark.py |
 | cells/ | SPICE schematics of the test cells |
 | signoff/ | lna.toml, the locked copy lna.limits.toml, and pending |
 | tests/ | pytest tests, cases/ (written by the project), faults/ (planted faults) |
 | doc/ | design_review.rst |
 | .ci/run | installs what it uses, runs `make test` and `make lna`, runs `signoff run signoff/lna.toml` and prints signoff/pending |
+
+The Makefile's targets `lut`, `size`, `netlist`, `layout` and `check-layout`
+run one step each, and `make lna` runs them in that order.
