@@ -9,7 +9,6 @@ from chrsize import lut, passives, pdk
 BOLTZMANN = 1.380649e-23
 REFERENCE_TEMP = 290.0
 KELVIN = 273.15
-SIGNAL_PATH = ("M1", "M2", "M3", "M4", "M5", "M7")
 LIMIT_KEYS = ("gain_db", "nf_db", "s11_db", "f3db_ghz", "idd_ma")
 REQUIRED = {
     "block": ("name", "topology"),
@@ -171,15 +170,20 @@ def metres(um):
     return um * 1e-6
 
 
+def settle(step, start, what, tolerance=1e-7, count=80):
+    value = start
+    for _ in range(count):
+        following = step(value)
+        if abs(following - value) < tolerance:
+            return following
+        value = following
+    raise SizingError(f"{what} did not settle in {count} steps")
+
+
 def diode_vgs(table, density, l, vsb=0.0):
     # from the top of the grid down, where any reachable density can be found
-    vgs = 1.3
-    for _ in range(40):
-        following = table.vgs_at("id_w", density, vgs, l, vsb)
-        if abs(following - vgs) < 1e-7:
-            return following
-        vgs = following
-    raise SizingError(f"diode voltage did not settle at {density:.3g} A/m, L {l} um")
+    return settle(lambda vgs: table.vgs_at("id_w", density, vgs, l, vsb), 1.3,
+                  f"diode voltage at {density:.3g} A/m, L {l} um")
 
 
 def bisect(function, low, high, what, count=80):
@@ -197,13 +201,7 @@ def bisect(function, low, high, what, count=80):
 
 
 def diode_gm_id(table, gm_id, l):
-    vgs = 0.6
-    for _ in range(40):
-        following = table.vgs_at("gm_id", gm_id, vgs, l)
-        if abs(following - vgs) < 1e-7:
-            return following
-        vgs = following
-    raise SizingError(f"diode at gm/ID {gm_id} did not settle, L {l} um")
+    return settle(lambda vgs: table.vgs_at("gm_id", gm_id, vgs, l), 0.6, f"diode at gm/ID {gm_id}, L {l} um")
 
 
 def guarded_vgs(table, density, vds, l, vsb=0.0):
@@ -256,13 +254,9 @@ def size(spec, tables):
     vsg = diode_vgs(pmos, reference / metres(width_p), lp)
     bias_device("MB3", "pmos", lp, width_p)
     width_b = bias_device("MB2", "nmos", lr, bias["reference_ratio"] * width_a)
-    rref = 0.0
-    for _ in range(60):
-        vgs_b = nmos.vgs_at("id_w", reference / metres(width_b), clamp(vdd - vsg - reference * rref), lr, reference * rref)
-        following = (vgs_a - vgs_b) / reference
-        if abs(following - rref) < 1e-6:
-            break
-        rref = following
+    rref = settle(lambda ohms: (vgs_a - nmos.vgs_at("id_w", reference / metres(width_b),
+                                                    clamp(vdd - vsg - reference * ohms), lr, reference * ohms)) / reference,
+                  0.0, "RREF", 1e-6)
 
     def feed_width(current, vsd, gate=None, table=pmos, l=lp):
         gate = vsg if gate is None else gate
@@ -306,14 +300,14 @@ def size(spec, tables):
     current1 = (target["conductance"] - 1 / rb) / target["gm_id"]
     if current1 <= 0:
         raise SizingError("RB alone exceeds the input conductance target")
-    for _ in range(40):
-        vin = current1 * rb
-        vgs1 = nmos_rf.vgs_at("gm_id", target["gm_id"], vds1, l1, vin)
-        body = nmos_rf.lookup("gmb_gm", vgs1, vds1, l1, vin)
-        following = (target["conductance"] - 1 / rb) / (target["gm_id"] * (1 + body))
-        if abs(following - current1) < 1e-10:
-            break
-        current1 = following
+
+    def match(current):
+        vgs = nmos_rf.vgs_at("gm_id", target["gm_id"], vds1, l1, current * rb)
+        body = nmos_rf.lookup("gmb_gm", vgs, vds1, l1, current * rb)
+        return (target["conductance"] - 1 / rb) / (target["gm_id"] * (1 + body))
+
+    current1 = settle(match, current1, "M1 current for the match", 1e-10)
+    vgs1 = nmos_rf.vgs_at("gm_id", target["gm_id"], vds1, l1, current1 * rb)
     density1 = nmos_rf.lookup("id_w", vgs1, vds1, l1, current1 * rb)
     current1 = metres(signal_device("M1", "nmos", l1, current1 / density1 * 1e6)) * density1
     vin = current1 * rb
@@ -334,13 +328,7 @@ def size(spec, tables):
     feed1 = metres(width8) * nmos.lookup("id_w", vgs1, vgs1, l1, vin)
     width7 = bias_device("MB7", "pmos", lp, feed_width(feed1, vdd - vb1))
     feed1 = metres(width7) * pmos.lookup("id_w", vsg, clamp(vdd - vb1), lp)
-    source = vin
-    for _ in range(60):
-        vgs8 = diode_vgs(nmos, feed1 / metres(width8), l1, min(source, 0.45))
-        following = vb1 - vgs8
-        if abs(following - source) < 1e-7:
-            break
-        source = following
+    source = settle(lambda v: vb1 - diode_vgs(nmos, feed1 / metres(width8), l1, min(v, 0.45)), vin, "RBR")
     rbr = source / feed1
 
     # pmos sources on the signal line: M5 tied to W2 + W3, M7 carrying what RL4 does not
@@ -386,12 +374,8 @@ def size(spec, tables):
     gmz = summing_transconductance(d["M1"]["gm"], d["M1"]["gmb"], d["M2"]["gm"], d["M3"]["gm"], point["resistors"]["R1"])
     load = 1 / (1 / point["resistors"]["RL4"] + d["M4"]["gds"] + d["M7"]["gds"])
     loop = d["M4"]["gm"] * load
-    ohms = 10 ** (sizing["Rf"]["gain_db"] / 20) / (gmz * loop / (1 + loop))
+    ohms = 10 ** (sizing["Rf"]["gain_db"] / 20) / voltage_gain(gmz, 1.0, loop)
     devices["Rf"]["l"] = passives.rppd_length(ohms, sizing["Rf"]["width"])
-    design["intent"] = {"current1": current1, "current2": current2, "current3": current3, "current4": current4,
-                        "current5": current5, "current7": current7, "vin": vin, "vout": vout, "r1": r1,
-                        "rf": ohms, "gmz": gmz, "loop_gain": loop, "reference": reference, "line": line,
-                        "feed1": feed1, "feed2": feed2}
     return design
 
 
@@ -428,20 +412,19 @@ def operating_point(design, spec, tables, corner):
     # VDS, and the zero-current state is left out of the search
     def left_branch(current):
         vsg = pmos_gate(current)
-        other = current
-        for _ in range(60):
+
+        def step(other):
             vgs_a = diode_vgs(nmos, other / metres(width(design, "MB1")), lr)
-            following = metres(width(design, "MB3")) * pmos.lookup("id_w", vsg, clamp(vdd - vgs_a), lp)
-            if abs(following - other) < 1e-13:
-                break
-            other = following
-        return vsg, other, vgs_a
+            return metres(width(design, "MB3")) * pmos.lookup("id_w", vsg, clamp(vdd - vgs_a), lp)
+
+        other = settle(step, current, "MB3 current", 1e-13)
+        return vsg, other, diode_vgs(nmos, other / metres(width(design, "MB1")), lr)
 
     def reference_error(current):
-        # a current past the top of the grid reads as too much current
+        # a current past the top of the grid, or one that MB3 cannot carry, reads as too much current
         try:
             vsg, _, vgs_a = left_branch(current)
-        except lut.LutError:
+        except (lut.LutError, SizingError):
             return -1.0
         drop = current * resistor["RREF"]
         vgs_b = guarded_vgs(nmos, current / metres(width(design, "MB2")), clamp(vdd - vsg - drop), lr, min(drop, 0.45))
@@ -452,13 +435,12 @@ def operating_point(design, spec, tables, corner):
     lq = devices["MB9"]["l"]
 
     # signal line: the nmos copy MB10 into the pmos diode MB9
-    line = reference
-    for _ in range(60):
-        vsg_signal = diode_vgs(pmos, line / metres(width(design, "MB9")), lq)
-        following = metres(width(design, "MB10")) * nmos.lookup("id_w", vgs_a, clamp(vdd - vsg_signal), lr)
-        if abs(following - line) < 1e-12:
-            break
-        line = following
+    def line_step(current):
+        vsg_signal = diode_vgs(pmos, current / metres(width(design, "MB9")), lq)
+        return metres(width(design, "MB10")) * nmos.lookup("id_w", vgs_a, clamp(vdd - vsg_signal), lr)
+
+    line = settle(line_step, reference, "signal line current", 1e-12)
+    vsg_signal = diode_vgs(pmos, line / metres(width(design, "MB9")), lq)
 
     def copy(name, vsd, table=pmos):
         if table is pmos_rf:
@@ -466,24 +448,21 @@ def operating_point(design, spec, tables, corner):
         return metres(width(design, name)) * table.lookup("id_w", vsg, clamp(vsd), lp)
 
     # M2 replica and its feed
-    feed2 = copy("MB5", vdd - 0.5)
-    for _ in range(40):
-        vb2 = diode_vgs(nmos, feed2 / metres(width(design, "MB6")), devices["MB6"]["l"])
-        following = copy("MB5", vdd - vb2)
-        if abs(following - feed2) < 1e-12:
-            break
-        feed2 = following
+    def replica2(current):
+        return diode_vgs(nmos, current / metres(width(design, "MB6")), devices["MB6"]["l"])
+
+    feed2 = settle(lambda current: copy("MB5", vdd - replica2(current)), copy("MB5", vdd - 0.5), "MB5 current", 1e-12)
+    vb2 = replica2(feed2)
 
     # M1 replica over RBR and its feed
-    feed1 = copy("MB7", vdd - 0.8)
-    for _ in range(60):
-        source = feed1 * resistor["RBR"]
-        vgs8 = diode_vgs(nmos, feed1 / metres(width(design, "MB8")), devices["MB8"]["l"], min(source, 0.45))
-        vb1 = vgs8 + source
-        following = copy("MB7", vdd - vb1)
-        if abs(following - feed1) < 1e-12:
-            break
-        feed1 = following
+    def replica1(current):
+        source = current * resistor["RBR"]
+        return diode_vgs(nmos, current / metres(width(design, "MB8")), devices["MB8"]["l"], min(source, 0.45))
+
+    feed1 = settle(lambda current: copy("MB7", vdd - replica1(current) - current * resistor["RBR"]),
+                   copy("MB7", vdd - 0.8), "MB7 current", 1e-12)
+    vgs8 = replica1(feed1)
+    vb1 = vgs8 + feed1 * resistor["RBR"]
 
     # common-gate device between RB and R1
     rb, r1 = resistor["RB"], resistor["R1"]

@@ -192,3 +192,15 @@ def test_s11_that_fails_only_at_the_band_edge_is_caught():
     assert size.s11_db(point, spec, 5.79e9) < -10
     assert size.s11_db(point, spec, 5.8e9) > -10
     assert size.predict(point, spec)["s11_db"] > -10
+
+
+def test_a_loop_that_does_not_settle_fails():
+    assert size.settle(lambda value: 0.5 * value + 1, 0.0, "halving") == pytest.approx(2.0)
+    with pytest.raises(size.SizingError, match="did not settle"):
+        size.settle(lambda value: -value + 1, 0.0, "swinging")
+
+
+def test_a_search_without_a_solution_fails():
+    assert size.bisect(lambda value: value - 0.3, 0.0, 1.0, "root") == pytest.approx(0.3)
+    with pytest.raises(size.SizingError, match="no solution"):
+        size.bisect(lambda value: value + 1.0, 0.0, 1.0, "no root")

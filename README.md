@@ -248,7 +248,9 @@ missing output file.
 
 `python3 scripts/lut_benchmark.py` sweeps the default lengths for both devices
 at mos_tt, mos_ss and mos_ff at 27 C, six processes on the 8 cores of this
-machine, in 1.95 s of wall time, with each ngspice process taking 1.0 to 1.7 s.
+machine, in 1.95 to 2.06 s of wall time over four runs of the 1.3 V grid, with
+each ngspice process taking 1.0 to 1.8 s. `make lut`, which sweeps both models
+at the three sign-off corners in six calls, took 12.7 s on the same machine.
 
 ## Repository
 
