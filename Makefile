@@ -32,7 +32,7 @@ size: install
 	$(CHRSIZE) size lna --spec specs/lna_5g.toml
 
 netlist: install
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m chrsize.netlist
+	$(CHRSIZE) netlist
 
 layout:
 	$(CHRSIZE) layout $(PRIMS)

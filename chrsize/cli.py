@@ -36,6 +36,12 @@ def sizing(args):
     return size.main(args)
 
 
+def exporting(args):
+    from chrsize import netlist
+
+    return netlist.main(args)
+
+
 def parser():
     result = argparse.ArgumentParser(prog="chrsize", description="Sizes, simulates, lays out and diagnoses the LNA.")
     result.add_argument("--kit", default=pdk.KIT, help="process kit under PDK_ROOT")
@@ -62,6 +68,11 @@ def parser():
     sizer.add_argument("--out", default="design/lna_sizes.toml", help="sizes file to write")
     sizer.add_argument("--schematic", default="xschem/lna.sch", help="schematic that receives the values, or none")
     sizer.set_defaults(run=sizing)
+    exporter = verbs.add_parser("netlist", help="write the sizes into the schematic and export its netlist")
+    exporter.add_argument("--sizes", default="design/lna_sizes.toml", help="sizes file")
+    exporter.add_argument("--schematic", default="xschem/lna.sch", help="schematic that receives the values")
+    exporter.add_argument("--out", default="build/netlist", help="folder for the netlist")
+    exporter.set_defaults(run=exporting)
     for verb, text in LATER.items():
         later = verbs.add_parser(verb, help=text)
         later.add_argument("rest", nargs=argparse.REMAINDER)

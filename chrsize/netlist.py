@@ -1,10 +1,8 @@
-import argparse
 import os
 import re
 import shlex
 import shutil
 import subprocess
-import sys
 import tempfile
 import tomllib
 from pathlib import Path
@@ -492,28 +490,12 @@ def compare_device(name, size, device):
     return differences
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m chrsize.netlist",
-                                     description="Writes the sizes into the schematic and exports its netlist.")
-    parser.add_argument("--sizes", default="design/lna_sizes.toml")
-    parser.add_argument("--schematic", default="xschem/lna.sch")
-    parser.add_argument("--out", default="build/netlist")
-    args = parser.parse_args(argv)
-    try:
-        pdk.kit_root()
-        changed = write_values(args.sizes, args.schematic)
-        print(f"netlist: {args.schematic} {'takes new values' if changed else 'holds the current values'}")
-        path = export(args.schematic, args.out)
-        differences = compare(path, args.sizes)
-        if differences:
-            raise NetlistError(f"{path} differs from {args.sizes}: " + "; ".join(differences))
-        print(f"netlist: {path}")
-        return 0
-    except (pdk.KitError, KeyError, ValueError, NotImplementedError, OSError) as error:
-        message = error.args[0] if isinstance(error, KeyError) and error.args else error
-        print(f"chrsize: {message}", file=sys.stderr)
-        return 2
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def main(args):
+    changed = write_values(args.sizes, args.schematic)
+    print(f"netlist: {args.schematic} {'takes new values' if changed else 'holds the current values'}")
+    path = export(args.schematic, args.out)
+    differences = compare(path, args.sizes)
+    if differences:
+        raise NetlistError(f"{path} differs from {args.sizes}: " + "; ".join(differences))
+    print(f"netlist: {path}")
+    return 0

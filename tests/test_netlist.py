@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from chrsize import netlist
+from chrsize import cli, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "lna_sizes.toml"
@@ -520,7 +520,7 @@ def test_problems_found(returncode, log, text, word):
 def test_main_writes_and_exports(tmp_path, capsys):
     schematic = copy_schematic(tmp_path / "schematic")
     out = tmp_path / "netlist"
-    assert netlist.main(["--sizes", str(SIZES), "--schematic", str(schematic), "--out", str(out)]) == 0
+    assert cli.main(["netlist", "--sizes", str(SIZES), "--schematic", str(schematic), "--out", str(out)]) == 0
     assert (out / "lna.spice").is_file()
     assert str(out / "lna.spice") in capsys.readouterr().out
 
@@ -528,11 +528,11 @@ def test_main_writes_and_exports(tmp_path, capsys):
 def test_main_fails_on_bad_sizes(tmp_path, capsys):
     sizes = edit_device(tmp_path, "M1", ng="0")
     schematic = copy_schematic(tmp_path / "schematic")
-    assert netlist.main(["--sizes", str(sizes), "--schematic", str(schematic), "--out", str(tmp_path / "netlist")]) == 2
+    assert cli.main(["netlist", "--sizes", str(sizes), "--schematic", str(schematic), "--out", str(tmp_path / "netlist")]) == 2
     assert capsys.readouterr().err.startswith("chrsize: ")
 
 
 def test_main_fails_on_missing_sizes(tmp_path, capsys):
     schematic = copy_schematic(tmp_path / "schematic")
-    assert netlist.main(["--sizes", str(tmp_path / "none.toml"), "--schematic", str(schematic)]) == 2
+    assert cli.main(["netlist", "--sizes", str(tmp_path / "none.toml"), "--schematic", str(schematic)]) == 2
     assert "none.toml" in capsys.readouterr().err
