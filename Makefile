@@ -10,7 +10,7 @@ PRIMS := prim_nmos prim_pmos prim_pair prim_rppd prim_cmim
 # the sign-off corners: process and temperature in pairs
 LUT_CORNERS := mos_tt:27 mos_ss:85 mos_ff:-40
 
-.PHONY: install lna lut size netlist layout check-layout test signoff clean
+.PHONY: install lna lut size netlist sim layout check-layout test signoff clean
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv --system-site-packages $(VENV)
@@ -19,7 +19,7 @@ $(VENV)/installed: pyproject.toml
 
 install: $(VENV)/installed
 
-lna: install lut size netlist layout check-layout
+lna: install lut size netlist sim layout check-layout
 
 lut: install
 	for pair in $(LUT_CORNERS); do \
@@ -33,6 +33,10 @@ size: install
 
 netlist: install
 	$(CHRSIZE) netlist
+
+# every bench at the three sign-off corners, and 40 mismatch samples of the sampled rows at tt
+sim: install
+	$(CHRSIZE) sim lna --corners mos_tt,mos_ss,mos_ff --mc 40 --seed 11
 
 layout:
 	$(CHRSIZE) layout $(PRIMS)

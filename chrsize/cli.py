@@ -4,7 +4,6 @@ import sys
 from chrsize import pdk
 
 LATER = {
-    "sim": "chrsize sim is not built yet",
     "diag": "chrsize diag is not built yet",
 }
 
@@ -34,6 +33,12 @@ def sizing(args):
     from chrsize import size
 
     return size.main(args)
+
+
+def simulating(args):
+    from chrsize import sim
+
+    return sim.main(args)
 
 
 def exporting(args):
@@ -73,6 +78,18 @@ def parser():
     exporter.add_argument("--schematic", default="xschem/lna.sch", help="schematic that receives the values")
     exporter.add_argument("--out", default="build/netlist", help="folder for the netlist")
     exporter.set_defaults(run=exporting)
+    simulator = verbs.add_parser("sim", help="run the benches over corners and mismatch and judge the rows")
+    simulator.add_argument("block", help="the block to simulate: lna")
+    simulator.add_argument("--corners", default="mos_tt,mos_ss,mos_ff", help="comma-separated from mos_tt, mos_ss, mos_ff")
+    simulator.add_argument("--mc", type=int, default=0, help="mismatch samples at the typical corner")
+    simulator.add_argument("--seed", type=int, default=11, help="seed of the first sample; sample k has seed + k")
+    simulator.add_argument("--benches", help="comma-separated benches to run, all of them unless given")
+    simulator.add_argument("--netlist", default="build/netlist/lna.spice", help="schematic or extracted netlist")
+    simulator.add_argument("--limits", default="signoff/lna.limits.toml", help="the specification's corners and rows")
+    simulator.add_argument("--bench-folder", default="benches", help="folder of the bench decks")
+    simulator.add_argument("--jobs", type=int, help="worker count, the machine's cores unless given")
+    simulator.add_argument("--out", default="build/sim", help="folder for the tables, plots and run folders")
+    simulator.set_defaults(run=simulating)
     for verb, text in LATER.items():
         later = verbs.add_parser(verb, help=text)
         later.add_argument("rest", nargs=argparse.REMAINDER)

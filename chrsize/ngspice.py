@@ -21,6 +21,7 @@ MARKS = (
     re.compile(r"Warning from checkvalid"),
     re.compile(r"no simulations run"),
     re.compile(r"simulation\(s\) aborted"),
+    re.compile(r"^\s*meas\b.*\bfailed!"),
 )
 
 
@@ -116,10 +117,17 @@ def figures(text, names=(), source="ngspice output"):
 
 
 def temperature(text, source="ngspice output"):
-    found = re.findall(rf"Doing analysis at TEMP = ({NUMBER})", text)
-    if not found:
+    # every analysis line must state one readable temperature, or the run's temperature is unknown
+    values = set()
+    for line in text.splitlines():
+        if "Doing analysis at TEMP" not in line:
+            continue
+        found = re.fullmatch(rf"\s*Doing analysis at TEMP = ({NUMBER})(?: and TNOM = {NUMBER})?\s*", line)
+        if not found:
+            raise SimulationError(f"{source} states its temperature in a line that does not parse: {line.strip()}")
+        values.add(float(found.group(1)))
+    if not values:
         raise SimulationError(f"{source} does not state the temperature of its analysis")
-    values = {float(value) for value in found}
     if len(values) != 1:
         raise SimulationError(f"{source} ran at more than one temperature: {sorted(values)}")
     return values.pop()

@@ -5,10 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from chrsize import lut, passives, pdk
+from chrsize.post import BOLTZMANN, KELVIN, REFERENCE_TEMP, noise_figure_db
 
-BOLTZMANN = 1.380649e-23
-REFERENCE_TEMP = 290.0
-KELVIN = 273.15
 LIMIT_KEYS = ("gain_db", "nf_db", "s11_db", "f3db_ghz", "idd_ma")
 REQUIRED = {
     "block": ("name", "topology"),
@@ -102,11 +100,6 @@ def worst_headroom(rows):
     if not rows:
         raise SizingError("no headroom rows to judge")
     return min(rows, key=lambda row: row["slack"])
-
-
-def noise_figure_db(input_noise, temp_kelvin, rs):
-    excess = (input_noise - 4 * BOLTZMANN * temp_kelvin * rs) / (4 * BOLTZMANN * REFERENCE_TEMP * rs)
-    return 10 * math.log10(1 + excess)
 
 
 # specification
@@ -566,9 +559,10 @@ def headroom_rows(point, margin):
     return rows
 
 
-# small-signal model of the signal path: nodes in, x, g2, g3, z, out
+# small-signal model of the signal path, with the gate lines of M1 and of M5 and M7, whose bypass
+# capacitors hold them only to a few percent of the signal that Cgs and Cgd couple onto them
 
-NODES = ("in", "x", "g2", "g3", "z", "out")
+NODES = ("in", "x", "g2", "g3", "z", "out", "g1", "vbp")
 
 
 class Network:
@@ -595,7 +589,7 @@ def network(point, spec, frequency, input_scale=1.0, with_source=True):
     s = 2j * math.pi * frequency
     resistor, capacitor, device = point["resistors"], point["capacitors"], point["devices"]
     net = Network(len(NODES))
-    vin, x, g2, g3, z, out = (index[name] for name in NODES)
+    vin, x, g2, g3, z, out, g1, vbp = (index[name] for name in NODES)
     if with_source:
         net.admittance(vin, None, 1 / spec["conditions"]["source"])
     net.admittance(vin, None, 1 / resistor["RB"])
@@ -606,6 +600,9 @@ def network(point, spec, frequency, input_scale=1.0, with_source=True):
     net.admittance(g2, None, 1 / resistor["RG2"])
     net.admittance(g3, None, 1 / resistor["RG3"])
     net.admittance(z, out, 1 / resistor["Rf"])
+    # the filter resistors end on diode-connected devices, taken as AC ground
+    net.admittance(g1, None, s * capacitor["CF1"] + 1 / resistor["RF1"])
+    net.admittance(vbp, None, s * capacitor["CFP"] + 1 / resistor["RFP"])
 
     def mos(name, drain, gate, source, scale=1.0):
         d = device[name]
@@ -619,12 +616,12 @@ def network(point, spec, frequency, input_scale=1.0, with_source=True):
         if source is not None:
             net.admittance(source, None, s * d["csb"])
 
-    mos("M1", x, None, vin, input_scale)
+    mos("M1", x, g1, vin, input_scale)
     mos("M2", z, g2, None)
     mos("M3", z, g3, None)
     mos("M4", out, z, None)
-    mos("M5", z, None, None)
-    mos("M7", out, None, None)
+    mos("M5", z, vbp, None)
+    mos("M7", out, vbp, None)
     return net, index
 
 
@@ -677,7 +674,9 @@ def noise_sources(point, spec, input_scale=1.0):
                ("Rf", "z", "out", four_kt / resistor["Rf"]),
                ("RL4", "out", None, four_kt / resistor["RL4"]),
                ("RG2", "g2", None, four_kt / resistor["RG2"]),
-               ("RG3", "g3", None, four_kt / resistor["RG3"])]
+               ("RG3", "g3", None, four_kt / resistor["RG3"]),
+               ("RF1", "g1", None, four_kt / resistor["RF1"]),
+               ("RFP", "vbp", None, four_kt / resistor["RFP"])]
     # channel noise, and the gate resistance as a drain current gm^2 4kT Rg
     placement = {"M1": ("x", "in"), "M2": ("z", None), "M3": ("z", None), "M4": ("out", None),
                  "M5": ("z", None), "M7": ("out", None)}

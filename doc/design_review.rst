@@ -54,8 +54,9 @@ First review
      - xschem/lna.sch drives M3 through C3 and biases it from the M2 replica
        line through RG3, and tests/test_netlist.py holds the exported pins of
        M3, C3 and RG3 to that. ``chrsize size lna`` prints I3 at tt,
-       slow_hot and fast_cold. The corners and mismatch samples of
-       ``chrsize sim lna`` are not built yet.
+       slow_hot and fast_cold, and ``make sim`` runs the benches at the three
+       corners and on 40 mismatch samples at tt, where the gain's sigma is
+       0.30 dB (doc/datasheet.rst).
    * - R3 (L2, O1)
      - M4's current was whatever balanced three separately set currents at z.
        I4 fell from 3.0 mA at tt to 2.1 mA at slow_hot, the imbalance made the
@@ -93,8 +94,8 @@ First review
      - tests/test_size.py checks the cancellation condition and gmz with and
        without RB (RB at 150 ohm gives gm3 R1 = 37.5 gm2 and gmz = 1.5 gm2),
        and the small-signal model's gain, input conductance and the
-       cancellation of M1's noise against closed forms. The tracking test
-       against ngspice comes with ``chrsize sim lna`` and is not built yet.
+       cancellation of M1's noise against closed forms. tests/test_tracking.py
+       holds the predicted gain, NF, S11 and current to the benches at tt.
    * - R6 (L3, B2)
      - The input conductance follows rppd while Rs is fixed, 22.6 to 31.0 mS
        over the corners, so S11 fails at fast_cold with -9.27 dB. At tt there
@@ -113,7 +114,8 @@ First review
        with 30 fF kept for the layout exceeds the budget at either end, at 2
        and 5.8 GHz. tests/test_size.py checks the budget against the plan's
        366 fF and 385 fF and the window just inside and just outside each
-       end. The sp bench on the extracted netlist is not built yet.
+       end. The sp bench reads -11.34 dB at worst on the schematic, at
+       fast_cold. Its run on the extracted netlist waits for the layout.
    * - R7 (B3)
      - The source impedance of the bias lines was left out. A 1 kohm source
        behind the M1 gate pulled the -3 dB edge to 2.24 GHz, and a 1:18 PMOS
@@ -124,8 +126,11 @@ First review
      - xschem/lna.sch filters every gate line (g1, vb2 and vbp) through an
        rppd into a 2 pF cap_cmim, which ``chrsize size lna`` sizes from the
        specification's bypass value and tests/test_netlist.py holds to the
-       connection table. The ac and noise benches with the full bias and the
-       area row of the layout are not built yet.
+       connection table. The ac and noise benches run with the full bias. On
+       them the 2 pF lines still carry a few percent of the signal that Cgs
+       and Cgd couple onto g1 and vbp, which cost 0.3 dB of gain at tt, so the
+       sizing's small-signal model now holds both lines. The area row waits
+       for the layout.
    * - R8 (O3)
      - The sp bench loaded out with a 50 ohm port. That cut the loop gain of
        the output stage from about 9 to 1.5 and added about 140 fF of Miller
@@ -136,7 +141,13 @@ First review
        bench, and port 2 sits on a dummy resistor because ngspice's .sp needs
        two ports. One point is cross-checked against ``2 V(in)/V(src) - 1``
        from ac.
-     - The sp bench of ``chrsize sim lna`` and its cross-check, not built yet.
+     - benches/sp.sp puts port 1 on in through a DC block, 200 fF on out and
+       port 2 on a dummy resistor. The ac bench reads 2 V(in)/V(src) - 1 at
+       5.8 GHz, and ``chrsize sim`` fails when the two differ by more than
+       0.2 dB at any corner; they agree within 0.001 dB at all three.
+       tests/test_sim.py checks the limit just inside and just past 0.2 dB
+       in both signs and the agreement on the block at tt, and
+       tests/test_sp_bench.py checks the bench against a closed form.
    * - R9 (L4)
      - The NF formula of the estimate deck fixed the temperature at 300.15 K.
        At -40 C a block whose true NF is 4.50 dB reads 4.04 dB, a false pass at
@@ -145,7 +156,11 @@ First review
      - NF uses the temperature that the run actually used, read from the run,
        and fails when it cannot be read. A noiseless amplifier at -40 C must
        read 0.00 dB.
-     - The NF post script of the noise bench and its unit tests, not built yet.
+     - ``python3 -m chrsize.post noise`` reads the temperature from the run's
+       own log and fails when it is missing, garbled or not one value, or when
+       the input noise lies below the source's own. tests/test_post.py runs
+       the noise bench on a noiseless amplifier at -40, 27 and 85 C, each
+       reading 0.00 dB, and plants each bad log line.
    * - R10 (O4, L5)
      - The trnoise cross-check compared unlike quantities. ngspice's .tran
        carries no device noise, so one 4 k T Rs source reproduces only 1/F of
@@ -157,7 +172,13 @@ First review
        test that doubles the trnoise amplitude must fail. The datasheet says
        that device noise comes from .noise alone. S5 below raises the
        averaging.
-     - The trnoise bench and its doubled-amplitude test, not built yet.
+     - benches/trnoise.sp compares the output density from a trnoise source
+       on a noiseless source resistor with that resistor's .noise
+       contribution, within 0.5 dB, over 1008 estimates (S5).
+       tests/test_post.py runs it on a linear amplifier and again with
+       tests/faults/trnoise_double.patch, which doubles the amplitude and
+       must fail. doc/datasheet.rst says that device noise comes from .noise
+       alone.
    * - R11 (O5)
      - xschem and ngspice follow the PDK variable, which this machine's shell
        sets to sky130A. The kit's xschemrc then loads the wrong paths, the
@@ -200,8 +221,12 @@ First review
      - minor
      - ``make netlist`` writes the TOML values into the schematic before
        export, and the fault's build runs ``make netlist layout``.
-     - The half_cancel_w fault, added with the LNA schematic, must fail
-       spec:nf. It is not built yet.
+     - The half_cancel_w fault of signoff/lna.toml halves every M2 unit in
+       design/lna_sizes.toml and builds with ``make netlist``, which writes
+       the schematic before export. It cannot catch anything while the nf row
+       fails without it, so it stands in signoff/pending with both figures
+       (NF 10.69 dB with M2 halved against 9.02 dB at tt). Its build adds
+       ``make layout`` once the block is drawn.
    * - R15 (B6)
      - The time budgets rested on no measurement. At reltol 1e-4 a 1.5 ns
        transient took 160 s against 0.85 s at 1e-3, so the diag and two-tone
@@ -211,9 +236,14 @@ First review
      - Each bench fixes its reltol and largest time step, the budgets are set
        from a run on the extracted netlist, and CI runs DRC, LVS and PEX only
        inside ``signoff run``.
-     - The bench timings of ``chrsize sim lna`` on the extracted netlist and
-       the CI script, not built yet. The layout verb today only draws, and DRC
-       and LVS of the test cells run inside ``signoff run``.
+     - Each bench sets its reltol (1e-4 for ac, sp and noise, 1e-3 for the
+       transients) and the transients their largest time step (2.5 ps for
+       twotone, 5 ps for trnoise). On the schematic one twotone run takes
+       26 s and one trnoise run about 3 minutes on one thread (README,
+       Benches), and reltol 1e-4 moved the two-tone IP3 by 0.004 dB. The
+       budgets on the extracted netlist wait for the layout
+       (``chrsize:bench:timing``). The layout verb only draws, and DRC and
+       LVS of the test cells run inside ``signoff run``.
    * - R16 (L)
      - The PMOS feed of the M1 replica keeps only 0.15 V at slow_hot and
        delivers 67 to 86 percent of its current.
@@ -226,8 +256,8 @@ Second review
 =============
 
 The second review's cases came from reading the plan and the specification,
-without simulation. Each holds for the plan. None of the parts that will hold
-these rules is built yet, so each case stands as a row in signoff/pending.
+without simulation. Each holds for the plan. The last column names the part
+that holds the rule, or the row of signoff/pending where it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -296,9 +326,9 @@ these rules is built yet, so each case stands as a row in signoff/pending.
      - chrsize/size.py carries the 4 in its relations, and
        tests/test_size.py holds the small-signal model's share of a device on
        z to ``4 gamma gm / (gmz^2 Rs)`` and checks that M2 written as a device
-       on z gives M2's own row. The comparison of each predicted contribution
-       with the .noise breakdown comes with ``chrsize sim lna``.
-       ``chrsize:sim``
+       on z gives M2's own row. tests/test_tracking.py holds each predicted
+       contribution of at least 0.1 within a ratio of 1.6 of the .noise
+       breakdown that ``chrsize sim`` prints, a band that a factor of 4 leaves.
    * - S5
      - With the averaging and window of R10, a correct design fails the
        trnoise check about one run in five, and at three corners nearly half
@@ -310,8 +340,10 @@ these rules is built yet, so each case stands as a row in signoff/pending.
        independent estimates, counted as segments times adjacent
        non-overlapping bins near 5.2 GHz, for a standard deviation of about
        0.14 dB. Its run time is measured again.
-     - The trnoise bench.
-       ``chrsize:bench:trnoise``
+     - benches/trnoise.sp averages 144 segments of 5 ns over the seven 200 MHz
+       bins from 4.6 to 5.8 GHz, 1008 estimates, and its post script fails
+       under 130 segments or 1000 estimates. ``make sim`` runs it at the
+       three corners.
 
 Review of the gm-boosted candidate
 ==================================
@@ -340,15 +372,18 @@ waits for the study that may choose the boosted stage.
        5.8 GHz and checks the budget of the first topology's input,
        gm1 + gmb1 + 1/RB, at both window ends and both band edges with the
        30 fF reserve. tests/test_size.py gives the prediction an input that
-       fails only at 5.8 GHz and expects the fail. The sp bench is not built
-       yet. ``chrsize:bench:sp``
+       fails only at 5.8 GHz and expects the fail. The sp bench reads a
+       100 MHz grid from 2 to 5.8 GHz, and tests/test_sp_bench.py gives it an
+       input that crosses -10 dB between 5.7 and 5.8 GHz, which must fail,
+       and one just inside, which must pass.
    * - T2
      - The study's figures had no layout margin.
      - Every figure names its form, the schematic form (pre_layout=1) or
        pre_layout=0 with at least 30 fF at in and 10 fF on x and out.
      - ``chrsize size lna`` prints its predictions as the schematic form,
-       pre_layout=1, from tables swept with rfmode=1 and pre_layout=1. The
-       study and the datasheet are not written yet. ``chrsize:study``
+       pre_layout=1, from tables swept with rfmode=1 and pre_layout=1, and
+       doc/datasheet.rst states the form of its figures. The study is not
+       run yet. ``chrsize:study``
    * - T3
      - The drop across R1 and RB left M1 no headroom at slow_hot, and R1
        moved V(in) against the premise of the diagnosis signature.

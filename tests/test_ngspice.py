@@ -138,3 +138,15 @@ def test_temperature():
 
 def test_version():
     assert ngspice.version().startswith("ngspice-")
+
+
+def test_failed_measure_fails(tmp_path):
+    # ngspice prints an empty-range max as 0 at 0 with no error, but a find outside the sweep says failed!
+    deck = DIVIDER.replace("op\n", "op\nac lin 2 1e6 2e6\nmeas ac far find v(b) at=5e6\n")
+    with pytest.raises(ngspice.SimulationError, match="far"):
+        ngspice.run(tmp_path, deck)
+
+
+def test_failed_measure_line_alone_fails():
+    with pytest.raises(ngspice.SimulationError, match="failed!"):
+        ngspice.check(" meas ac gain_db find gain at=5.2e9 failed!\n", "run")

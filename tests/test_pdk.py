@@ -44,7 +44,7 @@ def test_cli_unknown_cell(tmp_path, capsys):
     assert "unknown cell" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("verb", ["sim", "diag"])
+@pytest.mark.parametrize("verb", ["diag"])
 def test_later_verbs_fail(verb, capsys):
     assert cli.main([verb]) != 0
     assert "not built yet" in capsys.readouterr().err

@@ -92,8 +92,9 @@ def synthetic(gm1=1 / 50 - 1 / 150, gm2=0.04, r1=300.0, rb=150.0, rf=400.0, rl4=
     spec = {"conditions": {"source": 50.0, "load": 0.0, "frequency": 1e6, "band": [1e6, 2e6]},
             "sizing": {"reserve": 30e-15}}
     point = {"temp": 16.85, "idd": 0.0,
-             "resistors": {"RB": rb, "R1": r1, "Rf": rf, "RL4": rl4, "RG2": 1e15, "RG3": 1e15},
-             "capacitors": {"Cc": 1.0, "C3": 1.0},
+             "resistors": {"RB": rb, "R1": r1, "Rf": rf, "RL4": rl4, "RG2": 1e15, "RG3": 1e15, "RF1": 1e15,
+                           "RFP": 1e15},
+             "capacitors": {"Cc": 1.0, "C3": 1.0, "CF1": 1.0, "CFP": 1.0},
              "devices": {"M1": device(gm1), "M2": device(gm2), "M3": device(gm3), "M4": device(gm4),
                          "M5": device(gm5), "M7": device(0.0)}}
     return point, spec
@@ -105,6 +106,16 @@ def test_network_gain_matches_the_closed_form():
     rf, rl4, gm4 = 400.0, 250.0, 0.04
     expected = gmz * (gm4 * rf - 1) / (gm4 + 1 / rl4)
     assert size.gain_db(point, spec, 1e6) == pytest.approx(20 * math.log10(expected), abs=1e-6)
+
+
+def test_gate_line_bypass_costs_gain():
+    # Cgd of M1 couples x onto g1, which a finite bypass does not hold still
+    point, spec = synthetic()
+    point["devices"]["M1"]["cgd"] = 30e-15
+    held = size.gain_db(point, spec, 1e9)
+    point["capacitors"]["CF1"] = 2e-12
+    divider = 30e-15 / 2.03e-12
+    assert size.gain_db(point, spec, 1e9) < held - 20 * math.log10(1 + divider) / 2
 
 
 def test_network_input_admittance_is_the_match():

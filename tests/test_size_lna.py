@@ -1,11 +1,11 @@
-import contextlib
-import io
 import shutil
 from pathlib import Path
 
 import pytest
+from conftest import chrsize
 
-from chrsize import cli, netlist, ngspice, size
+from chrsize import ngspice, size
+from chrsize.netlist import read_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "lna_5g.toml"
@@ -19,22 +19,9 @@ CORNERS = {
 }
 
 
-def chrsize(*words):
-    printed = io.StringIO()
-    with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(printed):
-        status = cli.main(list(words))
-    return status, printed.getvalue()
-
-
 @pytest.fixture(scope="module")
-def tables(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("lut")
-    for corner, temp in (("mos_tt", "27"), ("mos_ss", "85"), ("mos_ff", "-40")):
-        for model in ((), ("--rf",)):
-            status, printed = chrsize("lut", "--dev", "sg13_lv_nmos,sg13_lv_pmos", "--corners", corner,
-                                      f"--temp={temp}", "--out", str(folder), *model)
-            assert status == 0, printed
-    return folder
+def tables(corner_tables):
+    return corner_tables
 
 
 @pytest.fixture(scope="module")
@@ -90,18 +77,13 @@ def op_deck(corner):
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
-def test_operating_point_against_ngspice(tables, tmp_path, corner):
-    schematic = tmp_path / "lna.sch"
-    shutil.copy(ROOT / "xschem" / "lna.sch", schematic)
-    shutil.copy(ROOT / "xschem" / "lna.sym", tmp_path / "lna.sym")
-    netlist.write_values(SIZES, schematic)
-    exported = netlist.export(schematic, tmp_path / "netlist")
+def test_operating_point_against_ngspice(tables, committed_netlist, tmp_path, corner):
     folder = tmp_path / "op"
     folder.mkdir()
-    shutil.copy(exported, folder / "lna.spice")
+    shutil.copy(committed_netlist, folder / "lna.spice")
     found = ngspice.figures(ngspice.run(folder, op_deck(corner)))
     spec = size.load_spec(SPEC)
-    design = {"devices": netlist.read_sizes(SIZES)}
+    design = {"devices": read_sizes(SIZES)}
     point = size.operating_point(design, spec, size.Tables(spec, tables), corner)
     pairs = {"v(in)": "in", "v(xdut.x)": "x", "v(xdut.z)": "z", "v(out)": "out", "v(xdut.g1)": "g1",
              "v(xdut.vb2)": "vb2"}

@@ -9,23 +9,27 @@ signed off against its locked specification, is the proof that the tool works.
 The tool has one command, `chrsize`, with the verbs `lut`, `size`, `sim`,
 `layout` and `diag`. This release builds the lookup tables of both devices,
 sizes the block's first topology from its specification, writes the sizes into
-the xschem schematic and exports its netlist, draws the layout primitives (mos,
-pair, rppd, cmim and guard) and their five test cells, and checks the guard
-rings of any GDS. The benches, the other verbs, the block's layout and its
-views are not built yet, and each stands as a row in signoff/pending.
+the xschem schematic and exports its netlist, simulates it with the five
+benches over the sign-off corners and mismatch, draws the layout primitives
+(mos, pair, rppd, cmim and guard) and their five test cells, and checks the
+guard rings of any GDS. The diagnosis, the block's layout and its views are not
+built yet, and each stands as a row in signoff/pending, as does every row of
+the specification that the schematic misses.
 
 ## Set-up on a fresh machine
 
 | command | what it does |
 |---|---|
-| `make lna` | installs the package in build/venv and runs the main job: the lookup tables, the sizing, the schematic netlist, the test cells under build/gds/ and the guard-ring check |
+| `make lna` | installs the package in build/venv and runs the main job: the lookup tables, the sizing, the schematic netlist, the benches at the three sign-off corners with 40 mismatch samples, the test cells under build/gds/ and the guard-ring check |
 | `make test` | installs the test dependencies and runs the tests |
 
 ## Tools the project needs
 
 The machine's process kit ihp-sg13g2 under `$PDK_ROOT`, KLayout with its
 Python module, Magic, Netgen, ngspice and xschem, and the sign-off command
-`signoff`.
+`signoff`. `make install` puts NumPy, Matplotlib, the KLayout module and pytest
+into build/venv. The benches' post scripts also run under the system's
+`python3` when `signoff` calls them, and need NumPy there.
 chrsize and the Makefile start every kit tool with `PDK=ihp-sg13g2` and
 `PDK_ROOT` set, because the shell may name another kit.
 
@@ -117,22 +121,134 @@ when the start-up device MS2 sinks less than five times the current of the
 pull-up MS3. A missing or garbled specification, a missing table and an
 unknown block stop it with a message.
 
+The small-signal model holds the nodes in, x, g2, g3, z and out, and the gate
+lines g1 and vbp with their bypass capacitors and filter resistors, because
+Cgs and Cgd couple a few percent of the signal onto those lines and that cost
+0.3 dB of gain at tt.
+
 The committed sizes give these predictions, printed by `make lut size` on this
-tree. They miss four rows of the specification, and the topology study is
-where the block is meant to close them.
+tree. They miss gain and NF at every corner and the edge at slow_hot, and the
+topology study is where the block is meant to close them.
 
 | figure | limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| gain at 5.2 GHz (dB) | at least 15 | 11.06 | 9.51 | 11.90 |
-| NF at 5.2 GHz (dB) | at most 4.5 | 8.38 | 9.27 | 7.53 |
-| S11, 2 to 5.8 GHz (dB) | at most -10 | -11.83 | -12.07 | -11.72 |
-| -3 dB edge (GHz) | at least 5.8 | 6.32 | 5.52 | 7.11 |
+| gain at 5.2 GHz (dB) | at least 15 | 10.75 | 9.25 | 11.56 |
+| NF at 5.2 GHz (dB) | at most 4.5 | 8.39 | 9.29 | 7.55 |
+| S11, 2 to 5.8 GHz (dB) | at most -10 | -11.92 | -12.08 | -11.88 |
+| -3 dB edge (GHz) | at least 5.8 | 6.32 | 5.54 | 7.10 |
 | supply current (mA) | at most 12 | 8.89 | 7.97 | 9.77 |
 
 tests/test_size_lna.py holds the sizing's operating point to ngspice's .op of
 the exported netlist, within 10 mV on the node voltages and 2 percent on the
-supply current, at tt and slow_hot. The predicted figures are not yet held to
-simulation. That comparison comes with the benches of `chrsize sim`.
+supply current, at tt and slow_hot. tests/test_tracking.py holds the predicted
+gain, NF, S11, supply current, device gm/ID and current density, and each noise
+source's excess noise factor to the benches at tt, within the band that
+doc/datasheet.rst states.
+
+## Benches
+
+The benches are plain ngspice decks under benches/, each with a title line.
+Each instantiates `lna` as `xdut in out vdd vss`, feeds vdd from `{vdd}`,
+drives in from a `{rsource}` source through an ideal DC block, loads out with
+`{cload}`, fixes its own reltol and largest time step, runs ngspice on one
+thread and prints its figures as `name = value`. The models, temperature, seed,
+parameters and the cell are supplied by whoever runs the deck, `signoff` or
+`chrsize sim`. Where a figure needs more than ngspice's control language, a
+post script, `python3 -m chrsize.post BENCH`, reads the files that the deck
+wrote into the run folder named by `SIGNOFF_DIR` and prints the figure.
+
+| bench | analysis | figures | post script |
+|---|---|---|---|
+| ac | .op, .ac from 0.1 to 40 GHz on a 10 MHz grid | gain_db and phase_deg of V(out)/V(in) at 5.2 GHz, idd_ma, f3db_ghz, s11_edge_db | f3db_ghz, the first frequency above the gain maximum where the gain is 3 dB below it, interpolated between grid points |
+| sp | .sp from 2 to 5.8 GHz on a 100 MHz grid, port 1 on in through the DC block, {cload} on out, port 2 on a dummy resistor | s11_db, the largest S11, and s11_edge_db at 5.8 GHz | none |
+| noise | .noise from 2 to 5.8 GHz on a 100 MHz grid | nf_db at 5.2 GHz | nf_db |
+| twotone | .tran of two tones of -30 dBm available power each, at 5.18 and 5.22 GHz | iip3_dbm | iip3_dbm from a NumPy FFT of 50 ns after 10 ns of settling, the lower of the two sides |
+| trnoise | .noise of the source resistor alone, then .tran with a trnoise source in place of its noise | trnoise_error_db, estimates | the averaged periodogram of 144 segments of 5 ns against the resistor's .noise contribution, over the bins from 4.6 to 5.8 GHz |
+
+The ac and sp benches use a 1 F capacitor as the DC block. The transient
+benches use 10 nF, because a farad made ngspice's time steps collapse at the
+first trnoise breakpoint.
+
+NF is 1 + (Ni - 4 k T Rs) / (4 k 290 Rs), with Ni the input-referred noise
+density squared at 5.2 GHz and T the temperature of the analysis, read from
+the run's own log line `Doing analysis at TEMP`. The post script fails when no
+such line is found, when one does not parse, when the run used two
+temperatures, and when Ni is below the source's own noise. A noiseless
+amplifier reads 0.00 dB at -40, 27 and 85 C (tests/test_post.py).
+
+The trnoise source is a unit trnoise of 20 ps samples scaled by a behavioural
+source to 4 k T Rs / (2 NT), with T from ngspice's `temper`, so that its
+one-sided density is 4 k T Rs at the run's temperature. Its samples are joined
+by straight lines, which shapes the density by sinc^4(f NT), and the comparison
+divides that out. The bench fails when the output density differs from the
+source resistor's own .noise contribution by more than 0.5 dB, or when it rests
+on fewer than 130 segments or 1000 independent estimates (segments times bins).
+With 1008 estimates the standard deviation of one comparison is about 0.14 dB.
+ngspice's trnoise does not repeat from run to run under a fixed seed, so its
+figures differ by about a tenth of a dB between runs, and no other bench does.
+
+The sp bench and the ac bench read S11 at 5.8 GHz in two ways, from the .sp
+analysis and as 2 V(in)/V(src) - 1, and `chrsize sim` fails when the two differ
+by more than 0.2 dB at any corner.
+
+signoff/lna.toml names the ac, sp, noise and twotone benches, which the
+specification's rows use. No row uses trnoise, so `signoff run` does not run
+it, and `chrsize sim` does.
+
+These are the run times of one bench run on one thread, from `make sim` on
+this machine's 8 cores with up to eight runs at once.
+
+| bench | seconds a run |
+|---|---|
+| ac | 1.1 |
+| sp | 0.3 |
+| noise | 0.5 |
+| twotone | 26 |
+| trnoise | 200 |
+
+## Simulation
+
+`chrsize sim lna --corners mos_tt,mos_ss,mos_ff --mc 40 --seed 11` runs the
+benches on the schematic netlist at the chosen corners, and the benches of the
+rows that the specification judges on samples (ac and noise) on mismatch
+samples at tt. `make sim` runs this command. The corners, their supply,
+temperature, passives and parameters and the rows come from
+signoff/lna.limits.toml, the locked specification.
+
+| option | meaning | default |
+|---|---|---|
+| --corners | comma-separated from mos_tt, mos_ss and mos_ff, meaning tt, slow_hot and fast_cold | mos_tt,mos_ss,mos_ff |
+| --mc | mismatch samples at tt | 0 |
+| --seed | seed of the first sample; sample k has seed + k | 11 |
+| --benches | comma-separated benches | all five |
+| --netlist | the netlist that holds `.subckt lna`, schematic or extracted | build/netlist/lna.spice |
+| --limits | the specification | signoff/lna.limits.toml |
+| --bench-folder | folder of the decks | benches |
+| --jobs | worker count, at most the machine's cores | the machine's cores |
+| --out | folder for the results | build/sim |
+
+Each run gets a deck of the bench's title line, the corner's `.lib` lines of
+cornerMOSlv, cornerRES and cornerCAP (their mismatch sections for a sample),
+`.option seed`, `.temp`, the `.param` lines of vdd, cload and rsource, and an
+`.include` of the netlist, followed by the rest of the bench. Every run has its
+own folder under OUT/runs/BENCH/CORNER (with `_seed_N` for a sample) holding
+the kit's .spiceinit, a pool of workers runs them, and one line is printed as
+each finishes. Seed n is signoff's sample n: with `--seed 1 --mc 30` the worst
+samples read 8.885 dB of gain at seed 10 and 9.278 dB of NF at seed 13, the
+figures of signoff's samples 10 and 13.
+
+It writes OUT/table.md, which holds every row of the specification at each
+corner with the worst corner marked, the mismatch statistics (mean, sigma, the
+worst sample and its seed, and the count of samples that miss), the S11
+cross-check, the trnoise comparison and each noise source's excess noise
+factor and share of the output noise at 5.2 GHz at each corner. It also writes
+OUT/values.csv with every printed figure of every run, and gain.png, phase.png,
+s11.png and nf.png against frequency for all corners. It prints table.md when
+it is done. The results go to OUT.partial first and replace OUT only when all
+are complete. An ngspice error, a failed measure, a failed post script or an
+unparsed figure stops the verb with the run folder named. The same seed gives
+the same figures to the last printed digit, the trnoise figures excepted
+(tests/test_sim.py).
 
 ## Layout
 
@@ -262,10 +378,11 @@ at the three sign-off corners in six calls, took 12.7 s on the same machine.
 | xschem/ | lna.sch and lna.sym |
 | scripts/ | lut_benchmark.py |
 | cells/ | SPICE schematics of the test cells |
+| benches/ | the ngspice decks of the benches |
 | signoff/ | lna.toml, the locked copy lna.limits.toml, and pending |
 | tests/ | pytest tests, cases/ (written by the project), faults/ (planted faults) |
-| doc/ | design_review.rst |
+| doc/ | datasheet.rst and design_review.rst |
 | .ci/run | installs what it uses, runs `make test` and `make lna`, runs `signoff run signoff/lna.toml` and prints signoff/pending |
 
-The Makefile's targets `lut`, `size`, `netlist`, `layout` and `check-layout`
-run one step each, and `make lna` runs them in that order.
+The Makefile's targets `lut`, `size`, `netlist`, `sim`, `layout` and
+`check-layout` run one step each, and `make lna` runs them in that order.
