@@ -10,7 +10,6 @@ from chrsize import cli, ngspice, pdk, sim
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
-NETLIST = ROOT / "build" / "netlist" / "lna.spice"
 CASE = ROOT / "tests" / "cases" / "noiseless_lna.spice"
 CORNERS, ROWS = sim.load_limits(LIMITS)
 
@@ -214,9 +213,8 @@ def test_contributions_that_miss_the_total_fail(tmp_path):
 
 # the real block
 
-def arguments(out, *extra):
-    assert NETLIST.is_file(), f"{NETLIST} is missing: run make netlist"
-    return cli.parser().parse_args(["sim", "lna", "--netlist", str(NETLIST), "--limits", str(LIMITS),
+def arguments(out, netlist, *extra):
+    return cli.parser().parse_args(["sim", "lna", "--netlist", str(netlist), "--limits", str(LIMITS),
                                     "--bench-folder", str(ROOT / "benches"), "--out", str(out), *extra])
 
 
@@ -230,11 +228,12 @@ def sample_gains(out):
             if mismatch == "yes" and figure == "gain_db"}
 
 
-def test_same_seed_gives_the_same_result(tmp_path):
+def test_same_seed_gives_the_same_result(committed_netlist, tmp_path):
     runs = {}
     for name, seed in (("first", "11"), ("second", "11"), ("other", "12")):
         out = tmp_path / name
-        assert sim.main(arguments(out, "--corners", "mos_tt", "--benches", "ac", "--mc", "2", "--seed", seed)) == 0
+        assert sim.main(arguments(out, committed_netlist, "--corners", "mos_tt", "--benches", "ac", "--mc", "2",
+                                  "--seed", seed)) == 0
         runs[name] = out
     assert (runs["first"] / "table.md").read_text() == (runs["second"] / "table.md").read_text()
     assert values(runs["first"]) == values(runs["second"])
@@ -244,13 +243,13 @@ def test_same_seed_gives_the_same_result(tmp_path):
     assert other[12] == first[12]
 
 
-def test_ngspice_error_names_the_run_folder(tmp_path):
+def test_ngspice_error_names_the_run_folder(committed_netlist, tmp_path):
     benches = tmp_path / "benches"
     benches.mkdir()
     deck = (ROOT / "benches" / "ac.sp").read_text()
     assert "v(out) / v(in)" in deck
     (benches / "ac.sp").write_text(deck.replace("v(out) / v(in)", "nosuchnode(out) / v(in)"))
-    args = arguments(tmp_path / "out", "--corners", "mos_tt", "--benches", "ac")
+    args = arguments(tmp_path / "out", committed_netlist, "--corners", "mos_tt", "--benches", "ac")
     args.bench_folder = str(benches)
     with pytest.raises(ngspice.SimulationError) as caught:
         sim.main(args)
@@ -258,8 +257,8 @@ def test_ngspice_error_names_the_run_folder(tmp_path):
     assert not (tmp_path / "out").exists()
 
 
-def test_s11_of_sp_and_ac_agree(tmp_path):
+def test_s11_of_sp_and_ac_agree(committed_netlist, tmp_path):
     out = tmp_path / "out"
-    assert sim.main(arguments(out, "--corners", "mos_tt", "--benches", "ac,sp")) == 0
+    assert sim.main(arguments(out, committed_netlist, "--corners", "mos_tt", "--benches", "ac,sp")) == 0
     found = {bench: float(value) for bench, _, _, _, figure, value in values(out)[1:] if figure == "s11_edge_db"}
     assert abs(found["sp"] - found["ac"]) <= 0.2
