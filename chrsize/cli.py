@@ -63,7 +63,7 @@ def parser():
     tables.add_argument("--rf", action="store_true", help="use the RF model (rfmode=1)")
     tables.add_argument("--pre-layout", type=int, choices=(0, 1), help="pre_layout of the RF model, 1 unless given")
     tables.add_argument("--finger-width", type=float, default=5.0, help="finger width in um of the two-finger unit")
-    tables.add_argument("--jobs", type=int, help="worker count, the machine's cores unless given")
+    tables.add_argument("--jobs", type=int, help="worker count, the cores this process may run on unless given")
     tables.add_argument("--out", default="build/lut", help="folder for the tables")
     tables.set_defaults(run=lut)
     sizer = verbs.add_parser("size", help="size a block from its specification and the lookup tables")
@@ -87,7 +87,7 @@ def parser():
     simulator.add_argument("--netlist", default="build/netlist/lna.spice", help="schematic or extracted netlist")
     simulator.add_argument("--limits", default="signoff/lna.limits.toml", help="the specification's corners and rows")
     simulator.add_argument("--bench-folder", default="benches", help="folder of the bench decks")
-    simulator.add_argument("--jobs", type=int, help="worker count, the machine's cores unless given")
+    simulator.add_argument("--jobs", type=int, help="worker count, the cores this process may run on unless given")
     simulator.add_argument("--out", default="build/sim", help="folder for the tables, plots and run folders")
     simulator.set_defaults(run=simulating)
     for verb, text in LATER.items():

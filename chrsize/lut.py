@@ -295,10 +295,10 @@ def main(args):
     if args.pre_layout is not None and not args.rf:
         raise LutError("--pre-layout applies to the RF model only, so give it with --rf")
     pre_layout = 1 if args.pre_layout is None else args.pre_layout
-    cores = os.cpu_count() or 1
+    cores = ngspice.cores()
     jobs = cores if args.jobs is None else args.jobs
     if not 1 <= jobs <= cores:
-        raise LutError(f"--jobs {jobs} must lie between 1 and the machine's {cores} cores")
+        raise LutError(f"--jobs {jobs} must lie between 1 and the {cores} cores this process may run on")
     runs = [(dev, corner, temp) for dev in devices for corner in corners for temp in temps]
     build(runs, listed, args.finger_width, args.rf, pre_layout, args.out, jobs)
     return 0

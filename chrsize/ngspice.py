@@ -1,5 +1,6 @@
 import functools
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -41,6 +42,14 @@ def prepare(folder):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(spiceinit(), folder / ".spiceinit")
     return folder
+
+
+def cores():
+    # the cores this process may run on, which taskset or a container may hold below the machine's count
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 def environment():

@@ -1,7 +1,6 @@
 import concurrent.futures
 import csv
 import math
-import os
 import shutil
 import statistics
 import time
@@ -453,10 +452,10 @@ def main(args):
         if not path.is_file():
             raise SimError(f"bench deck {path} not found")
         decks[bench] = path.read_text()
-    cores = os.cpu_count() or 1
+    cores = ngspice.cores()
     jobs = cores if args.jobs is None else args.jobs
     if not 1 <= jobs <= cores:
-        raise SimError(f"--jobs {jobs} must lie between 1 and the machine's {cores} cores")
+        raise SimError(f"--jobs {jobs} must lie between 1 and the {cores} cores this process may run on")
     # mismatch runs the benches of the rows that the specification judges on samples
     sampled = {row["figure"].partition(".")[0] for row in rows if row.get("samples")}
     mismatch_benches = [bench for bench in benches if bench in sampled]

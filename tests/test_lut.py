@@ -1,7 +1,6 @@
 import contextlib
 import io
 import math
-import os
 
 import numpy as np
 import pytest
@@ -323,7 +322,7 @@ def test_lengths_sorted_in_both_orders():
         (["--dev", "sg13_lv_nmos", "--finger-width", "10.01"], "finger width"),
         (["--dev", "sg13_lv_nmos", "--pre-layout", "0"], "with --rf"),
         (["--dev", "sg13_lv_nmos", "--jobs", "0"], "--jobs 0"),
-        (["--dev", "sg13_lv_nmos", "--jobs", str((os.cpu_count() or 1) + 1)], "cores"),
+        (["--dev", "sg13_lv_nmos", "--jobs", str(ngspice.cores() + 1)], "cores"),
     ],
 )
 def test_bad_options_fail(option, message, tmp_path, capsys):

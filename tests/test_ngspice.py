@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from chrsize import ngspice, pdk
@@ -150,3 +152,7 @@ def test_failed_measure_fails(tmp_path):
 def test_failed_measure_line_alone_fails():
     with pytest.raises(ngspice.SimulationError, match="failed!"):
         ngspice.check(" meas ac gain_db find gain at=5.2e9 failed!\n", "run")
+
+
+def test_cores_follow_the_affinity():
+    assert 1 <= ngspice.cores() <= (os.cpu_count() or 1)

@@ -224,7 +224,7 @@ signoff/lna.limits.toml, the locked specification.
 | --netlist | the netlist that holds `.subckt lna`, schematic or extracted | build/netlist/lna.spice |
 | --limits | the specification | signoff/lna.limits.toml |
 | --bench-folder | folder of the decks | benches |
-| --jobs | worker count, at most the machine's cores | the machine's cores |
+| --jobs | worker count, at most the cores that the process may run on | those cores |
 | --out | folder for the results | build/sim |
 
 Each run gets a deck of the bench's title line, the corner's `.lib` lines of
@@ -291,7 +291,7 @@ a pool of workers runs the processes, and one line is printed as each finishes.
 | --rf | the RF model, rfmode=1 | off |
 | --pre-layout | pre_layout of the RF model, 0 or 1, given only with --rf | 1 |
 | --finger-width | finger width in um of the unit, from 0.15 to 10 | 5.0 |
-| --jobs | worker count, at most the machine's cores | the machine's cores |
+| --jobs | worker count, at most the cores that the process may run on | those cores |
 | --out | folder for the tables | build/lut |
 
 A temperature list that begins with a negative value is given with an equals
