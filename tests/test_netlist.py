@@ -71,11 +71,8 @@ def with_parameter(line, key, value):
 
 
 @pytest.fixture(scope="module")
-def exported(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("exported")
-    schematic = copy_schematic(folder / "schematic")
-    netlist.write_values(SIZES, schematic)
-    return netlist.export(schematic, folder / "netlist")
+def exported(committed_netlist):
+    return committed_netlist
 
 
 # the exported schematic

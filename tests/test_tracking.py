@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import pytest
 from conftest import ROOT, SIZES
 
@@ -44,15 +42,15 @@ def simulated(committed_netlist, tmp_path_factory):
 
 
 def operating_deck(netlist):
-    lines = ["device operating points at tt", f".include {netlist}"]
-    lines += sim.header(sim.load_limits(LIMITS)[0][0], 11, netlist)[1:-1]
     # the input is DC-blocked in every bench, so it has no external DC path here
-    lines += ["xdut in out vdd 0 lna", "vsupply vdd 0 {vdd}", ".control", "set num_threads=1", "op"]
+    lines = ["device operating points at tt", "xdut in out vdd 0 lna", "vsupply vdd 0 {vdd}", ".control",
+             "set num_threads=1", "op"]
     for name in SIGNAL_DEVICES:
         model = "sg13_lv_pmos" if name in ("M5", "M7") else "sg13_lv_nmos"
         for quantity in ("gm", "ids"):
             lines.append(f"print @n.xdut.x{name.lower()}.n{model}[{quantity}]")
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
+    tt = sim.choose_corners("mos_tt", sim.load_limits(LIMITS)[0])[0]
+    return sim.compose("\n".join(lines + [".endc", ".end"]), tt, 11, netlist)
 
 
 def test_gain_nf_s11_and_current_track_ngspice(predicted, simulated):
@@ -76,7 +74,7 @@ def test_each_noise_source_tracks_the_noise_breakdown(predicted, simulated):
 
 def test_device_gm_id_and_density_track_ngspice(predicted, committed_netlist, tmp_path):
     point, _ = predicted
-    text = ngspice.run(tmp_path / "op", operating_deck(Path(committed_netlist).resolve()))
+    text = ngspice.run(tmp_path / "op", operating_deck(committed_netlist))
     found = ngspice.figures(text)
     devices = read_sizes(SIZES)
     for name in SIGNAL_DEVICES:
