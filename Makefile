@@ -10,7 +10,7 @@ PRIMS := prim_nmos prim_pmos prim_pair prim_rppd prim_cmim
 # the sign-off corners: process and temperature in pairs
 LUT_CORNERS := mos_tt:27 mos_ss:85 mos_ff:-40
 
-.PHONY: install lna lut size netlist sim layout check-layout test signoff clean
+.PHONY: install lna lut size netlist sim study layout check-layout test signoff clean
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv --system-site-packages $(VENV)
@@ -21,10 +21,16 @@ install: $(VENV)/installed
 
 lna: install lut size netlist sim layout check-layout
 
+# the tables are swept at the specification's finger width of each kind and at its lengths, which the
+# sizing checks
+NMOS_TABLES := --dev sg13_lv_nmos --finger-width 3.24 --l 0.13,1.0
+PMOS_TABLES := --dev sg13_lv_pmos --finger-width 2.3375 --l 0.13,0.4,1.0
 lut: install
 	for pair in $(LUT_CORNERS); do \
 	  for model in "" --rf; do \
-	    $(CHRSIZE) lut --dev sg13_lv_nmos,sg13_lv_pmos --corners $${pair%%:*} --temp=$${pair##*:} $$model || exit 1; \
+	    for tables in "$(NMOS_TABLES)" "$(PMOS_TABLES)"; do \
+	      $(CHRSIZE) lut $$tables --corners $${pair%%:*} --temp=$${pair##*:} $$model || exit 1; \
+	    done; \
 	  done; \
 	done
 
@@ -37,6 +43,21 @@ netlist: install
 # every bench at the three sign-off corners, and 40 mismatch samples of the sampled rows at tt
 sim: install
 	$(CHRSIZE) sim lna --corners mos_tt,mos_ss,mos_ff --mc 40 --seed 11
+
+# each recorded attempt of the topology study as name:topology, exported from a copy of its topology's
+# schematic and run with the rows' benches at the three corners and 30 mismatch samples at tt
+STUDY ?= boosted_plan:boosted boosted_searched:boosted boosted_robust:boosted complementary:complementary
+study: install
+	for pair in $(STUDY); do \
+	  name=$${pair%%:*}; folder=build/study/$$name; \
+	  topology=$${pair##*:}; schematic=xschem/lna.sch; \
+	  if [ $$topology = boosted ]; then schematic=xschem/study/boosted.sch; fi; \
+	  mkdir -p $$folder && cp $$schematic $$folder/lna.sch && \
+	  $(CHRSIZE) netlist --sizes design/study/$${name}_sizes.toml --schematic $$folder/lna.sch --out $$folder \
+	    --topology $$topology && \
+	  $(CHRSIZE) sim lna --netlist $$folder/lna.spice --benches ac,sp,noise --corners mos_tt,mos_ss,mos_ff \
+	    --mc 30 --seed 1 --out $$folder/sim || exit 1; \
+	done
 
 layout:
 	$(CHRSIZE) layout $(PRIMS)

@@ -77,6 +77,8 @@ def parser():
     exporter.add_argument("--sizes", default="design/lna_sizes.toml", help="sizes file")
     exporter.add_argument("--schematic", default="xschem/lna.sch", help="schematic that receives the values")
     exporter.add_argument("--out", default="build/netlist", help="folder for the netlist")
+    exporter.add_argument("--topology", default="complementary", choices=("complementary", "boosted"),
+                          help="connection table the export is held to; boosted is the study's stage without M8")
     exporter.set_defaults(run=exporting)
     simulator = verbs.add_parser("sim", help="run the benches over corners and mismatch and judge the rows")
     simulator.add_argument("block", help="the block to simulate: lna")

@@ -37,20 +37,29 @@ IDEAL = set("RCVIEGLBFH")
 # pins in the order of the kit symbols, which is d g s b for MOS, the two ends and the body for rppd,
 # and PLUS and MINUS for cmim
 CONNECTIONS = {
+    "M6": ("gb", "g6", "vss", "vss"),
+    "R6": ("vdd", "gb", "vss"),
+    "C6": ("in", "g6"),
+    "M8": ("gb", "g8", "vdd", "vdd"),
+    "C8": ("in", "g8"),
     "M1": ("x", "g1", "in", "vss"),
-    "M2": ("z", "g2", "vss", "vss"),
-    "M3": ("z", "g3", "vss", "vss"),
-    "M4": ("out", "z", "vss", "vss"),
-    "M5": ("z", "vbp", "vdd", "vdd"),
-    "M7": ("out", "vbp", "vdd", "vdd"),
     "RB": ("in", "vss", "vss"),
     "R1": ("vdd", "x", "vss"),
-    "Rf": ("out", "z", "vss"),
-    "RL4": ("vdd", "out", "vss"),
-    "RG2": ("vb2", "g2", "vss"),
-    "RG3": ("vb2", "g3", "vss"),
-    "Cc": ("in", "g2"),
+    "C1": ("gb", "g1"),
+    "M2": ("z", "g2", "vss", "vss"),
+    "Cc": ("gb", "g2"),
+    "M3": ("vdd", "g3", "z", "vss"),
     "C3": ("x", "g3"),
+    "Cz": ("z", "zo"),
+    "M4": ("out", "zo", "vss", "vss"),
+    "Rf": ("out", "zo", "vss"),
+    "RL4": ("vdd", "out", "vss"),
+    "M7": ("out", "vbp", "vdd", "vdd"),
+    "RG6": ("vb6", "g6", "vss"),
+    "RG1": ("vb1", "g1", "vss"),
+    "RG2": ("vb2", "g2", "vss"),
+    "RG3": ("vb3", "g3", "vss"),
+    "RG8": ("vb8", "g8", "vss"),
     "MB1": ("nb", "nb", "vss", "vss"),
     "MB2": ("pb", "nb", "nr", "vss"),
     "RREF": ("nr", "vss", "vss"),
@@ -59,19 +68,33 @@ CONNECTIONS = {
     "MS1": ("pb", "st", "nb", "vss"),
     "MS2": ("st", "nb", "vss", "vss"),
     "MS3": ("st", "vss", "vdd", "vdd"),
-    "MB5": ("vb2r", "pb", "vdd", "vdd"),
-    "MB6": ("vb2r", "vb2r", "vss", "vss"),
-    "MB7": ("vb1r", "pb", "vdd", "vdd"),
-    "MB8": ("vb1r", "vb1r", "rbr", "vss"),
-    "MB9": ("pc", "pc", "vdd", "vdd"),
-    "MB10": ("pc", "nb", "vss", "vss"),
+    "MB7": ("vb1", "pb", "vdd", "vdd"),
+    "MB8": ("vb1", "vb1", "rbr", "vss"),
     "RBR": ("rbr", "vss", "vss"),
+    "MB5": ("vb2", "pb", "vdd", "vdd"),
+    "MB6": ("vb2", "vb2", "vss", "vss"),
+    "MB11": ("vb6", "pb", "vdd", "vdd"),
+    "MB12": ("vb6", "vb6", "vss", "vss"),
+    "MB13": ("vb3", "nb", "vss", "vss"),
+    "RB3": ("vdd", "vb3", "vss"),
+    "MB10": ("pc", "nb", "vss", "vss"),
+    "MB9": ("pc", "pc", "vdd", "vdd"),
     "RFP": ("pc", "vbp", "vss"),
-    "CFP": ("vbp", "vdd"),
-    "RF2": ("vb2r", "vb2", "vss"),
+    "MB15": ("vb8", "nb", "vss", "vss"),
+    "MB14": ("vb8", "vb8", "vdd", "vdd"),
+    "CF1": ("vb1", "vss"),
     "CF2": ("vb2", "vss"),
-    "RF1": ("vb1r", "g1", "vss"),
-    "CF1": ("g1", "vss"),
+    "CF6": ("vb6", "vss"),
+    "CF3": ("vb3", "vss"),
+    "CFP": ("vbp", "vdd"),
+    "CF8": ("vb8", "vdd"),
+}
+
+# the topology study's gm-boosted stage without the complementary booster, drawn in xschem/study/boosted.sch
+BOOSTER = ("M8", "C8", "RG8", "MB14", "MB15", "CF8")
+TOPOLOGIES = {
+    "complementary": CONNECTIONS,
+    "boosted": {name: pins for name, pins in CONNECTIONS.items() if name not in BOOSTER},
 }
 
 PROBLEM = re.compile(r"error|warning|not found|missing|cannot|can't|unable|failed", re.IGNORECASE)
@@ -431,7 +454,8 @@ def instance_line(where, words, inside):
             "model": words[first - 1].lower(), "parameters": parameters, "inside": inside}
 
 
-def compare(netlist_path, sizes_path):
+def compare(netlist_path, sizes_path, topology="complementary"):
+    connections = TOPOLOGIES[topology]
     sizes = read_sizes(sizes_path)
     ports, devices, others = read_netlist(netlist_path)
     differences = []
@@ -454,17 +478,17 @@ def compare(netlist_path, sizes_path):
             differences.append(f"{device['name']} appears twice in the netlist")
             continue
         seen[key] = device
-        differences += compare_device(wanted[key], sizes[wanted[key]], device)
+        differences += compare_device(wanted[key], sizes[wanted[key]], device, connections)
     for key, name in wanted.items():
         if key not in seen:
             differences.append(f"{name} is in {sizes_path} but not in the netlist")
-    for name in CONNECTIONS:
+    for name in connections:
         if name.lower() not in wanted:
             differences.append(f"{name} of the connection table is not in {sizes_path}")
     return differences
 
 
-def compare_device(name, size, device):
+def compare_device(name, size, device, connections=CONNECTIONS):
     differences = []
     kind = size["kind"]
     if device["model"] != MODELS[kind]:
@@ -482,7 +506,7 @@ def compare_device(name, size, device):
             differences.append(f"{name}: no {key} in the netlist")
         elif abs(parameters[key] - expected) > 1e-9 * abs(expected) + 1e-21:
             differences.append(f"{name}: {key}={parameters[key]:g} in the netlist, {expected:g} in the sizes")
-    pins = CONNECTIONS.get(name)
+    pins = connections.get(name)
     if pins is None:
         differences.append(f"{name}: not in the connection table")
     elif device["nodes"] != pins:
@@ -494,7 +518,7 @@ def main(args):
     changed = write_values(args.sizes, args.schematic)
     print(f"netlist: {args.schematic} {'takes new values' if changed else 'holds the current values'}")
     path = export(args.schematic, args.out)
-    differences = compare(path, args.sizes)
+    differences = compare(path, args.sizes, args.topology)
     if differences:
         raise NetlistError(f"{path} differs from {args.sizes}: " + "; ".join(differences))
     print(f"netlist: {path}")

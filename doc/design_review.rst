@@ -13,6 +13,13 @@ The tags after an id are the reviewers' own, and a finding raised by two
 reviewers carries both. A part marked not built yet holds the rule in the plan
 and will carry the test when it is written.
 
+The first review, the second review and the review of the gm-boosted
+candidate were made while the block was the plan's first topology. The Topology
+study replaced it with attempt 6, the circuit that LNA design describes. Their findings stand as they were raised, and the rule
+and the test, run or pending row of each give what holds for the chosen
+circuit. The figures of ``make sim`` and ``chrsize size lna`` in those columns
+are of that circuit in the schematic form.
+
 First review
 ============
 
@@ -38,9 +45,12 @@ First review
        M5, current reuse, a gm-boosted common gate, a larger Rf with a stronger
        M4 and another split of the current. NF is declared out of reach only
        after analysis and three recorded attempts, and its limit stays.
-     - The recorded attempts of the topology study, then the nf row of
-       ``signoff run`` on the extracted netlist. The topology study is not
-       built yet.
+     - The Topology study records six attempts.
+       ``make study`` reruns attempts 2 to 5, and ``make sim`` runs the
+       chosen attempt 6, which meets every other row at the three corners and
+       misses NF with 4.79 dB at tt and 5.66 dB at slow_hot. All 40 mismatch
+       samples at tt miss, at worst 4.95 dB. The row stays in signoff/pending
+       with the best figure. ``lna:spec:nf/schematic``
    * - R2 (L1, B4)
      - M3's gate sat at DC on node x, which tracks neither the reference nor
        M3's threshold. I3 ran from 0.11 mA at slow_hot to 0.70 mA at fast_cold
@@ -48,54 +58,69 @@ First review
        gave 12.96 dB of gain and 9.18 dB of NF. A length sigma of 2 nm moved I3
        by about 15 percent.
      - serious
-     - M3 is driven from x through its own cap_cmim C3 and biased from the M2
-       bias line, so gm3/gm2 is the width ratio at every corner and mismatch
-       sample.
-     - xschem/lna.sch drives M3 through C3 and biases it from the M2 replica
-       line through RG3, and tests/test_netlist.py holds the exported pins of
-       M3, C3 and RG3 to that. ``chrsize size lna`` prints I3 at tt,
-       slow_hot and fast_cold, and ``make sim`` runs the benches at the three
-       corners and on 40 mismatch samples at tt, where the gain's sigma is
-       0.30 dB (doc/datasheet.rst).
+     - M3 is a source follower driven from x through C3. Its gate line vb3
+       comes from the reference, MB13 through RB3, and reaches g3 through RG3.
+       M3 carries M2's current, so I3 = I2 at every corner and sample, and
+       gm3/gm2 follows the two devices' gm/ID at that current, not a width
+       ratio.
+     - tests/test_netlist.py holds the exported pins of M3 and RG3 to the
+       connection table of chrsize/netlist.py. ``chrsize size lna`` prints
+       gm3 Rx / (A gm2 Rp) at the three corners, at the specification's target
+       at tt, 2.58 at slow_hot and 2.00 at fast_cold. tests/test_size_lna.py
+       holds it to the target at tt, and V(vb3) and V(z) to ngspice's .op at
+       tt and slow_hot. On 40 mismatch samples at tt ``make sim`` reads a gain
+       sigma of 0.24 dB.
    * - R3 (L2, O1)
      - M4's current was whatever balanced three separately set currents at z.
        I4 fell from 3.0 mA at tt to 2.1 mA at slow_hot, the imbalance made the
        W2 diagnosis signature three times its tt size at fast_cold, and a
        supply step of 60 mV moved I4 by 0.5 mA.
      - serious
-     - I4 comes from a PMOS source mirrored from the reference. The M5 mirror
-       ratio is derived from W2 + W3, so I5 - I2 - I3 stays near zero.
-     - ``chrsize size lna`` sizes M7 as a copy of the reference's signal
-       line and M5 from I2 + I3 at whole units, and prints I4 and
-       I5 - I2 - I3 at tt, slow_hot and fast_cold. The imbalance is not yet
-       compared with a simulation, which comes with ``chrsize sim lna``.
+     - M4 carries M7's current and RL4's, I4 = I7 + (vdd - VGS4)/RL4, with M7
+       mirrored from the reference through MB10 and its diode MB9. There is no
+       M5, and no current is balanced at z, since M3 carries M2's current.
+     - ``chrsize size lna`` prints I4 and I7 at the three corners, I4 at
+       3.68 mA at tt, 3.12 mA at slow_hot and 4.28 mA at fast_cold.
+       tests/test_size.py checks the relation by hand, tests/test_size_lna.py
+       holds I7 to the specification at tt and V(out) and the supply current
+       to ngspice's .op at tt and slow_hot, and tests/test_tracking.py holds
+       the current density of M4 and M7 to ngspice at tt. RL4's share is U8.
    * - R4 (O1)
      - M1 runs out of headroom. VDS1 is 0.30 V at tt, and at slow_hot the drop
        ``I1 * (R1 + RB)`` reaches 1.07 V, which leaves 0.07 V and M1 in
        triode.
      - serious
-     - Sizing holds every VDS at VDsat + 0.1 V or more at slow_hot and
-       fast_cold, from those corners' LUTs, and prints VDS1 and V(x) at every
+     - Sizing checks every VDS against VDsat + 0.1 V at tt, slow_hot and
+       fast_cold, from those corners' LUTs, and prints V(in) and V(x) at every
        corner.
-     - The headroom table of ``chrsize size lna``, which fails the sizing
-       when any device, bias replicas and feeds included, has less than
-       VDsat + 0.1 V at tt, slow_hot (1.14 V, wcs rppd, 85 C) or fast_cold.
-       tests/test_size.py checks the worst row with the devices in both
-       orders, and tests/test_size_lna.py checks the sizing's operating point
-       against ngspice's .op of the exported netlist at tt and slow_hot.
+     - The headroom table of ``chrsize size lna`` names every device below
+       VDsat + 0.1 V at tt, slow_hot (1.14 V, wcs rppd, 85 C) and fast_cold,
+       bias replicas and feeds included, and fails the sizing on any of them
+       without writing sizes (tests/test_size_lna.py plants one). The chosen
+       sizes print none. M1
+       keeps 0.62 V at slow_hot against 0.33 V needed, and the least there is
+       MB7, 6 mV above the rule. tests/test_size.py checks the least row with
+       the devices in both orders and a miss 1 mV either side of the rule, and
+       tests/test_size_lna.py holds the sizing's operating point to ngspice's
+       .op at tt and slow_hot.
    * - R5 (O2)
      - The sizing relations left out RB. With RB at 150 ohm, cancellation
        needs ``gm3 * R1 = gm2 * 37.5 ohm``, gmz is 1.5 gm2 so the gain formula
        read 2.5 dB high, and the excess noise of M2 is
        ``1.78 * gamma / (gm2 * Rs)``.
      - serious
-     - The topology table of the plan gives the relations with RB, and sizing
-       solves those. S4 below corrects one of its rows.
-     - tests/test_size.py checks the cancellation condition and gmz with and
-       without RB (RB at 150 ohm gives gm3 R1 = 37.5 gm2 and gmz = 1.5 gm2),
-       and the small-signal model's gain, input conductance and the
-       cancellation of M1's noise against closed forms. tests/test_tracking.py
-       holds the predicted gain, NF, S11 and current to the benches at tt.
+     - The relations of the chosen circuit carry RB, with RG6 and RG8 beside
+       it through C6 and C8. The input conductance is
+       ``gm1 (1 + A) + gmb1 + 1/RB`` with the loading of x, and M1's noise
+       cancels at ``gm3 R1 = A gm2 (Rs || RB)`` with R1 beside RG3. The sizing
+       runs R1 at 2.27 times that value. S4 below corrects one of the plan's
+       rows.
+     - tests/test_size.py checks each relation against a hand calculation,
+       and the small-signal network's gain, input conductance and noise shares
+       against the closed forms, with M1's noise cancelled at the ratio 1 and
+       not at 0.5. tests/test_tracking.py holds the predicted gain, NF, S11
+       and current to the benches at tt, where the sizing reads 0.19 dB more
+       gain and 0.08 dB more NF than ``make sim``.
    * - R6 (L3, B2)
      - The input conductance follows rppd while Rs is fixed, 22.6 to 31.0 mS
        over the corners, so S11 fails at fast_cold with -9.27 dB. At tt there
@@ -103,34 +128,39 @@ First review
        -9.93 dB. The M1 side alone measured 161 fF, and the bottom plate of a
        2 pF Cc adds about 18 fF.
      - serious
-     - The input conductance is held in a window centred near 24 mS over all
-       corners, and the capacitance budget is checked at both ends of the
-       window with the same margin kept for extraction. Cc is about 1 pF with
-       its bottom plate on the M2 side. Sizing predicts S11 at both ends of the
-       window.
-     - ``chrsize size lna`` predicts S11 at tt and at both ends of the
-       input-conductance window, fails the sizing when the input conductance
-       leaves the window at any sign-off corner or when the input capacitance
-       with 30 fF kept for the layout exceeds the budget at either end, at 2
-       and 5.8 GHz. tests/test_size.py checks the budget against the plan's
-       366 fF and 385 fF and the window just inside and just outside each
-       end. The sp bench reads -11.34 dB at worst on the schematic, at
+     - The input conductance, read from the small-signal network at 5.8 GHz,
+       stays within 21 to 28 mS at every sign-off corner, and the capacitance
+       budget is checked at both ends of that window with 30 fF kept for
+       extraction. C6 and C8 sit at the input, Cc drives M2 from gb, and the
+       bottom plate of each coupling capacitor belongs on its gate side.
+     - ``chrsize size lna`` fails the sizing when the conductance leaves the
+       window at any sign-off corner, or when the input capacitance with the
+       reserve exceeds the budget at either end at 2 or 5.8 GHz. It reads
+       23.5, 21.3 and 25.4 mS at tt, slow_hot and fast_cold, and 350 fF
+       against 374 fF at 21 mS and 5.8 GHz, the closest case.
+       tests/test_size.py checks the budget against the plan's 366 fF and
+       385 fF and the divider of C6 and C8 that the closed form leaves out,
+       and tests/test_size_lna.py sets the window's low end just past and just
+       short of the lowest corner. The sp bench reads -12.31 dB at worst, at
        fast_cold. Its run on the extracted netlist waits for the layout.
+       ``lna:spec:s11``
    * - R7 (B3)
      - The source impedance of the bias lines was left out. A 1 kohm source
        behind the M1 gate pulled the -3 dB edge to 2.24 GHz, and a 1:18 PMOS
        mirror on M5 cost 0.4 dB of NF.
      - serious
-     - Every gate line leaves the reference through an RC filter with at least
-       2 pF of cap_cmim bypass, counted in the area plan.
-     - xschem/lna.sch filters every gate line (g1, vb2 and vbp) through an
-       rppd into a 2 pF cap_cmim, which ``chrsize size lna`` sizes from the
-       specification's bypass value and tests/test_netlist.py holds to the
-       connection table. The ac and noise benches run with the full bias. On
-       them the 2 pF lines still carry a few percent of the signal that Cgs
-       and Cgd couple onto g1 and vbp, which cost 0.3 dB of gain at tt, so the
-       sizing's small-signal model now holds both lines. The area row waits
-       for the layout.
+     - Every gate line leaves the reference with a 2 pF cap_cmim bypass (CF1,
+       CF2, CF3, CF6, CF8 and CFP) and reaches its gate through a 10 kohm rppd
+       (RG1, RG2, RG3, RG6 and RG8). vbp is filtered by RFP before its bypass.
+       M1, M2, M3, M6 and M8 take their signal through coupling capacitors,
+       so M1's gate is driven from gb by design.
+     - tests/test_netlist.py holds every exported pin to the connection
+       table, and ``chrsize size lna`` sizes the bypasses from the
+       specification's 2 pF. Its small-signal model holds each line with its
+       bypass, its driver and its gate resistor, and the benches run with the
+       full bias. The gate resistors add about 0.03 to the excess noise factor
+       at tt, most of it RG3. The area row waits for the layout.
+       ``lna:spec:area``
    * - R8 (O3)
      - The sp bench loaded out with a 50 ohm port. That cut the loop gain of
        the output stage from about 9 to 1.5 and added about 140 fF of Miller
@@ -144,10 +174,10 @@ First review
      - benches/sp.sp puts port 1 on in through a DC block, 200 fF on out and
        port 2 on a dummy resistor. The ac bench reads 2 V(in)/V(src) - 1 at
        5.8 GHz, and ``chrsize sim`` fails when the two differ by more than
-       0.2 dB at any corner; they agree within 0.001 dB at all three.
-       tests/test_sim.py checks the limit just inside and just past 0.2 dB
-       in both signs and the agreement on the block at tt, and
-       tests/test_sp_bench.py checks the bench against a closed form.
+       0.2 dB at any corner. On the chosen circuit they read the same to
+       0.001 dB at all three. tests/test_sim.py checks the limit just inside
+       and just past 0.2 dB in both signs and the agreement on the block at
+       tt, and tests/test_sp_bench.py checks the bench against a closed form.
    * - R9 (L4)
      - The NF formula of the estimate deck fixed the temperature at 300.15 K.
        At -40 C a block whose true NF is 4.50 dB reads 4.04 dB, a false pass at
@@ -177,7 +207,7 @@ First review
        contribution, within 0.5 dB, over 1008 estimates (S5).
        tests/test_post.py runs it on a linear amplifier and again with
        tests/faults/trnoise_double.patch, which doubles the amplitude and
-       must fail. doc/datasheet.rst says that device noise comes from .noise
+       must fail. The LNA datasheet says that device noise comes from .noise
        alone.
    * - R11 (O5)
      - xschem and ngspice follow the PDK variable, which this machine's shell
@@ -204,7 +234,9 @@ First review
        R1 does not. Any two signatures must differ in angle by at least ten
        times the measured readout error, and the pairs that fall short are
        printed. The readout error is held near 0.001 dB.
-     - ``chrsize diag lna`` and its cases in tests/cases/, not built yet.
+     - ``chrsize diag lna`` and its cases in tests/cases/, not built yet. On
+       the chosen circuit L and R1 still share a line at fast_cold (U10).
+       ``chrsize:diag``
    * - R13 (L2)
      - Curves taken at tt and moved to another corner's golden point misjudge
        every shift away from tt.
@@ -213,7 +245,7 @@ First review
        the five key components touches, and the golden point and the curves
        are simulated at that corner.
      - The slow_hot and fast_cold cases of ``chrsize diag lna``, not built
-       yet.
+       yet. ``chrsize:diag``
    * - R14 (O6)
      - The half_cancel_w fault edited design/lna_sizes.toml alone. The
        schematic kept the old width, so LVS failed before NF was judged, and a
@@ -221,12 +253,14 @@ First review
      - minor
      - ``make netlist`` writes the TOML values into the schematic before
        export, and the fault's build runs ``make netlist layout``.
-     - The half_cancel_w fault of signoff/lna.toml halves every M2 unit in
-       design/lna_sizes.toml and builds with ``make netlist``, which writes
-       the schematic before export. It cannot catch anything while the nf row
-       fails without it, so it stands in signoff/pending with both figures
-       (NF 10.69 dB with M2 halved against 9.02 dB at tt). Its build adds
-       ``make layout`` once the block is drawn.
+     - tests/faults/half_cancel_w.patch takes M2 from 6 units to 3 in
+       design/lna_sizes.toml, and signoff/lna.toml builds it with
+       ``make netlist``, which writes the schematic before export.
+       ``chrsize sim`` on that netlist reads NF 5.21 dB at tt, 6.13 dB at
+       slow_hot and 4.36 dB at fast_cold, 0.36 to 0.47 dB above the nominal
+       block. The nominal block already fails the nf row, so the fault stands
+       in signoff/pending (U7). Its build adds ``make layout`` once the block
+       is drawn. ``lna:faults:half_cancel_w``
    * - R15 (B6)
      - The time budgets rested on no measurement. At reltol 1e-4 a 1.5 ns
        transient took 160 s against 0.85 s at 1e-3, so the diag and two-tone
@@ -238,19 +272,22 @@ First review
        inside ``signoff run``.
      - Each bench sets its reltol (1e-4 for ac, sp and noise, 1e-3 for the
        transients) and the transients their largest time step (2.5 ps for
-       twotone, 5 ps for trnoise). On the schematic one twotone run takes
-       26 s and one trnoise run about 3 minutes on one thread (README,
-       Benches), and reltol 1e-4 moved the two-tone IP3 by 0.004 dB. The
-       budgets on the extracted netlist wait for the layout
-       (``chrsize:bench:timing``). The layout verb only draws, and DRC and
-       LVS of the test cells run inside ``signoff run``.
+       twotone, 5 ps for trnoise). In the last ``make sim`` of the chosen
+       circuit, with up to eight runs at once on one thread each, a twotone
+       run took 38 to 41 s and a trnoise run 4.5 to 4.7 minutes, read from the
+       times of the run files. The budgets on the extracted netlist wait for
+       the layout. The layout verb only draws, and DRC and LVS of the test
+       cells run inside ``signoff run``. ``chrsize:bench:timing``
    * - R16 (L)
      - The PMOS feed of the M1 replica keeps only 0.15 V at slow_hot and
        delivers 67 to 86 percent of its current.
      - minor
      - The headroom of every mirror and replica branch is checked at 1.14 V at
        slow_hot.
-     - The bias headroom check of ``chrsize size lna``, not built yet.
+     - The headroom table of ``chrsize size lna`` (R4) lists every feed,
+       replica and line device of the reference at the three corners. MB7,
+       the feed of the M1 replica, is the least at slow_hot. Its margin in
+       ngspice's .op and at the crossings is U3. ``chrsize:crossings``
 
 Second review
 =============
@@ -280,7 +317,9 @@ that holds the rule, or the row of signoff/pending where it is not built yet.
        discharged, on the extracted netlist, with a fast and a slow ramp, at
        the sign-off corners and at the corner of the case. The settled branch
        currents must match .op.
-     - The power-up bench of ``chrsize sim lna``.
+     - The power-up bench is not built. ``chrsize size lna`` only checks
+       that MS2 sinks at least five times the current of MS3 at the three
+       corners, 10.2 to 18.7 times on the chosen sizes, a static check.
        ``chrsize:bench:powerup``
    * - S2
      - No step carries rfmode=1 into the extracted netlist, whose primitive is a
@@ -293,8 +332,10 @@ that holds the rule, or the row of signoff/pending where it is not built yet.
      - The noise bench fails unless every signal-path MOS in the simulated
        extracted netlist has rfmode=1 and the intended pre_layout flag. If
        extraction cannot carry them, NF stays pending with a ``tool:`` reason.
-     - The noise bench.
-       ``chrsize:bench:rfmodel``
+     - The exported schematic gives every signal-path MOS rfmode=1 and
+       leaves pre_layout at the model's 1, and tests/test_netlist.py fails a
+       missing or wrong rfmode. The check of the extracted netlist is not
+       built. ``chrsize:bench:rfmodel``
    * - S3
      - A constant-gm reference draws most with low rppd, slow MOS and a hot
        die, a pairing that sign-off never runs because slow_hot has wcs
@@ -307,8 +348,12 @@ that holds the rule, or the row of signoff/pending where it is not built yet.
      - The crossing run uses the ac, sp and noise benches on the extracted
        netlist at every crossing. It includes mos_ss with bcs passives at
        85 C at both ends of the supply range, and lists every missed row.
-     - The crossing run of ``chrsize sim lna``.
-       ``chrsize:crossings``
+     - ``python3 study/search.py build/netlist/lna.spice --crossings``
+       reads gain, NF, S11, the edge and the current of the schematic at each
+       crossing, mos_ss with bcs passives at 85 C at 1.14 V and 1.26 V among
+       them. Both points miss the current row (U1), and the one at 1.14 V
+       misses gain with 14.36 dB. The benches on the extracted netlist at the
+       crossings are not built. ``chrsize:crossings``
    * - S4
      - The plan's row for the excess noise of a device on z lacks a factor of
        4. M5, simulated at 1.60, would be predicted near 0.40. A true excess of
@@ -319,16 +364,17 @@ that holds the rule, or the row of signoff/pending where it is not built yet.
        ``4 gamma gm / (gmz^2 Rs)``. For M2, with
        ``gmz = 2 gm2 RB / (Rs + RB)``, this reproduces M2's own row, so the
        plan's row for a device on z is a quarter of the true value.
-     - Sizing uses the corrected form for every device on z and
-       ``4 / (R gmz^2 Rs)`` for a resistor there. A test compares each
+     - The sizing takes every share from its small-signal network with gmz
+       referred to V(in). Its closed forms carry the 4 for a device on z, for
+       R1 through M3 and for the booster through M2. A test compares each
        predicted contribution with the .noise breakdown as well as the total
        NF.
-     - chrsize/size.py carries the 4 in its relations, and
-       tests/test_size.py holds the small-signal model's share of a device on
-       z to ``4 gamma gm / (gmz^2 Rs)`` and checks that M2 written as a device
-       on z gives M2's own row. tests/test_tracking.py holds each predicted
-       contribution of at least 0.1 within a ratio of 1.6 of the .noise
-       breakdown that ``chrsize sim`` prints, a band that a factor of 4 leaves.
+     - tests/test_size.py holds the network's shares of M2 and M3 to
+       ``4 gamma gm / (gmz^2 Rs)``, those of M6 and M8 to the booster's form
+       and R1's to its form through M3. tests/test_tracking.py holds each
+       predicted contribution of at least 0.1, M6 and M8 among them, within a
+       ratio of 1.6 of the .noise breakdown that ``chrsize sim`` prints, a
+       band that a factor of 4 leaves.
    * - S5
      - With the averaging and window of R10, a correct design fails the
        trnoise check about one run in five, and at three corners nearly half
@@ -343,15 +389,16 @@ that holds the rule, or the row of signoff/pending where it is not built yet.
      - benches/trnoise.sp averages 144 segments of 5 ns over the seven 200 MHz
        bins from 4.6 to 5.8 GHz, 1008 estimates, and its post script fails
        under 130 segments or 1000 estimates. ``make sim`` runs it at the
-       three corners.
+       three corners, where it reads -0.13, -0.11 and -0.17 dB at tt,
+       slow_hot and fast_cold.
 
 Review of the gm-boosted candidate
 ==================================
 
 One reviewer read the plan after the gm-boosted candidate led the topology
-study, and simulated its leading deck. The block drawn now is the plan's first
-topology, so each case is entered with what holds for this schematic and what
-waits for the study that may choose the boosted stage.
+study, and simulated its leading deck. The study chose a gm-boosted stage with
+a complementary booster, attempt 6, and each case is entered with what holds
+for it.
 
 .. list-table::
    :header-rows: 1
@@ -369,39 +416,183 @@ waits for the study that may choose the boosted stage.
        budget is written for the chosen input with 30 fF kept at both ends of
        the window.
      - ``chrsize size lna`` reads S11 on a 10 MHz linear grid from 2 to
-       5.8 GHz and checks the budget of the first topology's input,
-       gm1 + gmb1 + 1/RB, at both window ends and both band edges with the
-       30 fF reserve. tests/test_size.py gives the prediction an input that
-       fails only at 5.8 GHz and expects the fail. The sp bench reads a
-       100 MHz grid from 2 to 5.8 GHz, and tests/test_sp_bench.py gives it an
-       input that crosses -10 dB between 5.7 and 5.8 GHz, which must fail,
-       and one just inside, which must pass.
+       5.8 GHz, and checks the budget of the chosen input, judged on the
+       network's conductance at 5.8 GHz, at both window ends and both band
+       edges with the 30 fF reserve (R6). tests/test_size.py gives the
+       prediction an input that fails only at 5.8 GHz and expects the fail.
+       The sp bench reads a 100 MHz grid from 2 to 5.8 GHz, and
+       tests/test_sp_bench.py gives it an input that crosses -10 dB between
+       5.7 and 5.8 GHz, which must fail, and one just inside, which must pass.
    * - T2
      - The study's figures had no layout margin.
      - Every figure names its form, the schematic form (pre_layout=1) or
        pre_layout=0 with at least 30 fF at in and 10 fF on x and out.
      - ``chrsize size lna`` prints its predictions as the schematic form,
-       pre_layout=1, from tables swept with rfmode=1 and pre_layout=1, and
-       doc/datasheet.rst states the form of its figures. The study is not
-       run yet. ``chrsize:study``
+       pre_layout=1, from tables swept with rfmode=1 and pre_layout=1. The
+       study and ``make sim`` judge the schematic form, as the Topology study
+       states, and U4 gives attempt 6 with a layout allowance beside it. No
+       figure of pre_layout=0 is given. ``chrsize:layout:lna``
    * - T3
      - The drop across R1 and RB left M1 no headroom at slow_hot, and R1
        moved V(in) against the premise of the diagnosis signature.
      - VDS at least VDsat + 0.1 V on every device, replicas and feeds
        included, at 1.14 V with wcs rppd at slow_hot.
-     - The headroom table of ``chrsize size lna`` fails the sizing otherwise,
-       at all three sign-off corners, and tests/test_size_lna.py checks its
-       operating point against ngspice at tt and slow_hot. The check that R1
-       leaves V(in) within the readout resolution belongs to the diagnosis.
-       ``chrsize:diag``
+     - The headroom table of ``chrsize size lna``, as in R4. The check that
+       R1 leaves V(in) within the readout resolution belongs to the diagnosis
+       (U10). ``chrsize:diag``
    * - T4
      - The bias sections described another circuit, and a self-biased output
        stage drew 1.7 mA more at fast_cold.
      - Every branch current comes from the reference, the output stage from a
        reference-mirrored PMOS source, every gate line from a reference line,
        and the crossings run with that bias.
-     - xschem/lna.sch feeds M5 and M7 from the reference's signal line (MB10
-       into MB9), M2 and M3 from the M2 replica line and M1 from the M1
-       replica over RBR, each line filtered into 2 pF. The crossings and the
-       bias of a boosted stage wait for the study. ``chrsize:crossings``,
-       ``chrsize:study``
+     - Every line of the chosen circuit comes from the reference as
+       LNA design lists it, and M4 takes M7's current and RL4's (R3).
+       tests/test_netlist.py holds every pin to the connection table, and
+       tests/test_size_lna.py holds I6, I8, I1, I2 and I7 to the
+       specification at tt within 0.5 percent and every gate line's voltage to
+       ngspice's .op at tt and slow_hot. The crossing run of S3 uses this bias
+       (U1 to U3). ``chrsize:crossings``
+
+Review of the chosen topology
+=============================
+
+The topology study replaced the first topology with a gm-boosted common-gate
+noise-cancelling stage and its own bias (LNA design). One reviewer got only
+the specification and the plan with that change, and simulated a point of the
+search that led to the study's attempt 3, within 0.2 dB of its figures, at the
+sign-off corners, the crossings and other points of the specification's range. The study then chose attempt 6, which took the fixes
+that a sizing can make. The figures in the last column are of attempt 6, from
+``python3 study/search.py build/netlist/lna.spice`` with the option named, on
+the netlist that ``make netlist`` exports. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - test, run or pending row
+   * - U1
+     - The constant-gm reference raises every branch current with
+       temperature. At mos_tt, typical passives and 85 C the block drew
+       12.79 mA, at mos_ff with bcs passives, 85 C and 1.26 V 16.05 mA, and at
+       the listed crossings with mos_ss, bcs passives and 85 C 12.45 mA at
+       1.14 V and 14.12 mA at 1.26 V. The locked corners pair hot with slow
+       and cold with fast and hide it.
+     - serious
+     - A reference whose current stays flat with temperature, or a current
+       split sized for the hottest crossing. Not made in this study. With an
+       ideal flat 50 uA reference in place of the core, attempt 3 drew
+       11.37 mA at mos_tt, 85 C, 1.26 V and 12.31 mA at mos_ff, bcs, 85 C,
+       1.26 V, against 13.53 mA and 16.04 mA with its own reference, which
+       makes the flat reference the next lever.
+     - ``--crossings`` reads 13.07 mA at mos_ff, 85 C, 1.14 V, and 12.46 mA
+       and 14.09 mA at mos_ss, bcs, 85 C, 1.14 V and 1.26 V.
+       ``chrsize:crossings``
+   * - U2
+     - Slow MOS at -40 C and 1.14 V lost gain and edge. mos_ss with typical
+       passives read 14.21 dB, with bcs 13.80 dB, and with wcs 14.37 dB and
+       5.59 GHz. The crossing list named no supply or passive corner for
+       mos_ss at -40 C.
+     - serious
+     - Every crossing has a full corner. The study runs mos_ss at -40 C with
+       typical passives and 1.2 V, as the plan lists it.
+     - ``--crossings`` reads 15.32 dB and 6.33 GHz at mos_ss, typical
+       passives, -40 C and 1.2 V. The 1.14 V and wcs points are not rerun on
+       attempt 6. ``chrsize:crossings``
+   * - U3
+     - Headroom at slow_hot sat on the VDsat + 0.1 V rule: M2 0.1 mV above
+       it, MB10 0.6 mV below, M7 11 mV and MB7 22 mV above. At the crossing
+       with mos_ss, bcs passives, 85 C and 1.14 V, M2, M7, MB7 and MB10 fell
+       25 to 64 mV below it.
+     - serious
+     - The search holds VDsat + 0.12 V on every device at the three corners,
+       and the sizing holds VDsat + 0.1 V.
+     - Attempt 6 keeps 0.109 V above VDsat at slow_hot at least (MB7), and
+       the sizing's headroom table prints every device at the three corners.
+       At the crossing with mos_ss, bcs passives, 85 C and 1.14 V, MB7 keeps
+       0.058 V, 42 mV short of the rule. ``chrsize:crossings``
+   * - U4
+     - One 10 fF wire used up the slow_hot margin of 0.10 dB and 0.07 GHz.
+       10 fF on x or g3 gave 14.64 dB and 5.73 GHz, and the plan's allowance
+       of 30 fF at in and 10 fF on x and out gave 14.57 dB and 5.67 GHz at
+       pre_layout=1.
+     - serious
+     - The study judges in the schematic form, as the plan allows, and gives
+       each attempt's figures with a layout allowance beside it. x, g3, g1,
+       g2 and gb are the critical routes of the floorplan.
+     - ``--allowance`` puts 9 fF a pF on the gate plate of every coupling
+       capacitor, 15 fF at in and 5 fF on x, gb, z, zo and out. Attempt 6
+       then reads 14.85 dB at tt, and 13.36 dB and 5.29 GHz at slow_hot.
+       ``chrsize:layout:lna``
+   * - U5
+     - The kit's cap_cmim model has no plate-to-substrate capacitance, so the
+       schematic leaves out the bottom plates of 13.4 pF of coupling
+       capacitance on gate nodes. At about 9 fF a pF, attempt 3 read 13.64 dB
+       and 5.48 GHz at slow_hot.
+     - serious
+     - The same allowance as U4, and the plate of each coupling capacitor on
+       its gate side. The layout measures the plates.
+     - As U4. ``chrsize:layout:lna``
+   * - U6
+     - Mismatch broke rows away from tt. At fast_cold 8 of 30 samples drew
+       more than 12 mA, at slow_hot 5 of 30 read less than 15 dB and 3 of 30
+       an edge below 5.8 GHz. The one-finger replicas dominated.
+     - serious
+     - Replicas are whole two-finger units, and the search keeps 0.5 dB of
+       gain, 0.13 GHz of edge and 0.6 mA of current in hand. After sizing,
+       attempt 6 keeps 0.67 dB, 0.12 GHz and 0.46 mA.
+     - ``make study`` and ``make sim`` run mismatch at tt only, as signoff
+       does. Mismatch at slow_hot and fast_cold is not run on attempt 6.
+       ``chrsize:sim:corner_mismatch``
+   * - U7
+     - The half_cancel_w fault cannot fail the NF row where the nominal block
+       already fails it, and the booster's noise, the largest term, is not
+       cancelled.
+     - serious
+     - The fault is judged against a block that passes NF, with both figures
+       recorded. The complementary booster lowers the booster's share.
+     - The nominal and halved NF of every attempt are in the Topology
+       study.
+       ``lna:faults:half_cancel_w``
+   * - U8
+     - RL4 carried 54 percent of M4's current, which moved by 5.3 mA per volt
+       of supply.
+     - minor
+     - Kept, with the current row met at fast_cold with 0.46 mA in hand.
+     - ``chrsize size lna`` prints I4 at the three corners, 3.68 mA at tt
+       in its model.
+   * - U9
+     - Mirror errors of 6 to 11 percent, and branch currents spread by 5 to
+       10 percent over the locked corners.
+     - minor
+     - The sizing scales the feeds until the tt operating point carries the
+       specification's currents.
+     - tests/test_size_lna.py holds the sizing's operating point to
+       ngspice's .op at tt and slow_hot.
+   * - U10
+     - The input device L and R1 lie on one line in the gain and phase plane
+       at fast_cold, R1 moves V(in) by about a tenth as much as L, and V(in)
+       drifts 0.6 mV per kelvin.
+     - minor
+     - The diagnosis weights V(in) by its measured error and locates
+       temperature as well as process.
+     - ``chrsize:diag``
+   * - U11
+     - The diag transient with a 10 mV tone settles to 0.001 dB only after
+       65 to 80 ns.
+     - minor
+     - The diag bench fixes a tone of about 1 mV at the source and a measured
+       settling time.
+     - ``chrsize:diag``
+   * - U12
+     - The plan's area, the M5 ratio, the M2 and M3 pair and the S11
+       paragraph no longer fit the circuit.
+     - minor
+     - LNA design describes the chosen circuit. The MIM plates take
+       about 15,600 um2.
+     - The study's area estimate of attempt 6 is 34,400 um2 against the
+       40,000 um2 row. ``lna:spec:area``

@@ -6,10 +6,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from chrsize import cli, netlist
+from chrsize import cli, lut, netlist, ngspice, size
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "lna_sizes.toml"
+SPEC = ROOT / "specs" / "lna_5g.toml"
 
 
 def chrsize(*words):
@@ -29,13 +30,16 @@ def cell():
 
 @pytest.fixture(scope="session")
 def corner_tables(tmp_path_factory):
-    # both models of both devices at the three sign-off corners, as make lut builds them
+    # both models of both devices at the three sign-off corners, with the finger widths and lengths
+    # that the specification names, which chrsize size lna asks of the tables
     folder = tmp_path_factory.mktemp("lut")
-    for corner, temp in (("mos_tt", "27"), ("mos_ss", "85"), ("mos_ff", "-40")):
-        for model in ((), ("--rf",)):
-            status, printed = chrsize("lut", "--dev", "sg13_lv_nmos,sg13_lv_pmos", "--corners", corner,
-                                      f"--temp={temp}", "--out", str(folder), *model)
-            assert status == 0, printed
+    spec = size.load_spec(SPEC)
+    for kind in size.KINDS:
+        runs = [(f"sg13_lv_{kind}", spec["corners"][corner]["mos"], spec["corners"][corner]["temp"])
+                for corner in size.SIGNOFF_CORNERS]
+        for rf in (False, True):
+            lut.build(runs, size.table_lengths(spec, kind), spec["sizing"]["finger_width"][kind], rf, 1, folder,
+                      min(len(runs), ngspice.cores()))
     return folder
 
 

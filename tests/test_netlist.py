@@ -158,8 +158,30 @@ def test_device_missing_from_sizes_found(exported, tmp_path):
 
 def test_swapped_plates_found(exported, tmp_path):
     line = netlist_line(exported, "XCc")
-    changed = edit_netlist(exported, tmp_path, line, line.replace("in g2", "g2 in"))
-    assert any(difference.startswith("Cc: pins g2 in") for difference in netlist.compare(changed, SIZES))
+    changed = edit_netlist(exported, tmp_path, line, line.replace("gb g2", "g2 gb"))
+    assert any(difference.startswith("Cc: pins g2 gb") for difference in netlist.compare(changed, SIZES))
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("XCc", "gb g2", "in g2"),
+    ("XC6", "in g6", "gb g6"),
+    ("XM8", "gb g8 vdd vdd", "gb g6 vdd vdd"),
+    ("XC8", "in g8", "gb g8"),
+    ("XM3", "vdd g3 z vss", "z g3 vdd vss"),
+    ("XM3", "vdd g3 z vss", "vdd g3 z z"),
+    ("XRf", "out zo vss", "out z vss"),
+    ("XM4", "out zo vss", "out z vss"),
+    ("XMB8", "vb1 vb1 rbr vss", "vb1 vb1 vss vss"),
+    ("XRG3", "vb3 g3 vss", "vb2 g3 vss"),
+])
+def test_changed_pins_found(exported, tmp_path, name, old, new):
+    # the feeds that set this topology apart: the cancelling and booster gates, the PMOS booster on its
+    # own coupling capacitor from in, the follower, the zo node and the degenerated M1 replica
+    line = netlist_line(exported, name)
+    assert old in line
+    changed = edit_netlist(exported, tmp_path, line, line.replace(old, new))
+    pins = " ".join(netlist.CONNECTIONS[name[1:]])
+    assert f"{name[1:]}: pins {pins.replace(old, new)}, expected {pins}" in netlist.compare(changed, SIZES)
 
 
 def test_filter_on_reference_line_found(exported, tmp_path):
@@ -195,9 +217,9 @@ def test_rfmode_zero_on_bias_device_passes(exported, tmp_path):
 
 
 def test_wrong_rfmode_on_signal_device_found(exported, tmp_path):
-    line = netlist_line(exported, "XM5")
+    line = netlist_line(exported, "XM6")
     changed = edit_netlist(exported, tmp_path, line, line.replace("rfmode=1", "rfmode=2"))
-    assert any(difference.startswith("M5: rfmode=2") for difference in netlist.compare(changed, SIZES))
+    assert any(difference.startswith("M6: rfmode=2") for difference in netlist.compare(changed, SIZES))
 
 
 def test_wrong_model_found(exported, tmp_path):
@@ -374,8 +396,10 @@ def test_kind_mismatch_fails(tmp_path):
 
 def test_foreign_symbol_fails(tmp_path):
     schematic = copy_schematic(tmp_path)
-    text = schematic.read_text().replace("{sg13g2_pr/rppd.sym} 120 220", "{res.sym} 120 220", 1)
-    schematic.write_text(text)
+    lines = schematic.read_text().splitlines(keepends=True)
+    index = next(index for index, line in enumerate(lines) if "{name=RB " in line)
+    lines[index] = lines[index].replace("{sg13g2_pr/rppd.sym}", "{res.sym}")
+    schematic.write_text("".join(lines))
     with pytest.raises(netlist.NetlistError, match="RB uses the symbol res"):
         netlist.write_values(SIZES, schematic)
 
@@ -533,3 +557,37 @@ def test_main_fails_on_missing_sizes(tmp_path, capsys):
     schematic = copy_schematic(tmp_path / "schematic")
     assert cli.main(["netlist", "--sizes", str(tmp_path / "none.toml"), "--schematic", str(schematic)]) == 2
     assert "none.toml" in capsys.readouterr().err
+
+
+# the study's stage without the complementary booster
+def without_booster(exported, tmp_path):
+    text = SIZES.read_text()
+    changed = exported
+    for name in netlist.BOOSTER:
+        table = re.search(rf"^\[device\.{re.escape(name)}\]\n(?:(?!\[).*\n?)*", text, re.MULTILINE)
+        text = text[:table.start()] + text[table.end():]
+        changed = edit_netlist(changed, tmp_path, netlist_line(changed, "X" + name) + "\n", "")
+    sizes = tmp_path / "lna_sizes.toml"
+    sizes.write_text(text)
+    return changed, sizes
+
+
+def test_boosted_topology_passes_without_booster(exported, tmp_path):
+    changed, sizes = without_booster(exported, tmp_path)
+    assert netlist.compare(changed, sizes, "boosted") == []
+
+
+def test_complementary_topology_needs_booster(exported, tmp_path):
+    changed, sizes = without_booster(exported, tmp_path)
+    differences = netlist.compare(changed, sizes)
+    assert "M8 of the connection table is not in" in " ".join(differences)
+
+
+def test_boosted_topology_refuses_booster(exported):
+    differences = netlist.compare(exported, SIZES, "boosted")
+    assert any(difference.startswith("M8: not in the connection table") for difference in differences)
+
+
+def test_unknown_topology_fails(exported):
+    with pytest.raises(KeyError):
+        netlist.compare(exported, SIZES, "nokit")

@@ -16,7 +16,6 @@ DENSITY_BAND = 0.03
 # each source's excess noise factor, for the sources of at least 0.1, within this ratio either way
 EXCESS_RATIO = 1.6
 EXCESS_FLOOR = 0.1
-SIGNAL_DEVICES = ("M1", "M2", "M3", "M4", "M5", "M7")
 
 
 @pytest.fixture(scope="module")
@@ -24,6 +23,7 @@ def predicted(corner_tables):
     spec = size.load_spec(SPEC)
     design = {"devices": read_sizes(SIZES)}
     point = size.operating_point(design, spec, size.Tables(spec, corner_tables), "tt")
+    point = size.with_measured_admittances(point, design, spec)
     return point, size.predict(point, spec)
 
 
@@ -45,8 +45,9 @@ def operating_deck(netlist):
     # the input is DC-blocked in every bench, so it has no external DC path here
     lines = ["device operating points at tt", "xdut in out vdd 0 lna", "vsupply vdd 0 {vdd}", ".control",
              "set num_threads=1", "op"]
-    for name in SIGNAL_DEVICES:
-        model = "sg13_lv_pmos" if name in ("M5", "M7") else "sg13_lv_nmos"
+    devices = read_sizes(SIZES)
+    for name in size.SIGNAL_DEVICES:
+        model = f"sg13_lv_{devices[name]['kind']}"
         for quantity in ("gm", "ids"):
             lines.append(f"print @n.xdut.x{name.lower()}.n{model}[{quantity}]")
     tt = sim.choose_corners("mos_tt", sim.load_limits(LIMITS)[0])[0]
@@ -67,6 +68,8 @@ def test_each_noise_source_tracks_the_noise_breakdown(predicted, simulated):
     _, excess = simulated
     judged = [name for name, value in figures["excess"].items() if value >= EXCESS_FLOOR]
     assert len(judged) >= 5
+    # both booster devices, whose noise is not cancelled
+    assert {"M6", "M8"} <= set(judged)
     for name in judged:
         ratio = excess[name] / figures["excess"][name]
         assert 1 / EXCESS_RATIO <= ratio <= EXCESS_RATIO, (name, figures["excess"][name], excess[name])
@@ -77,8 +80,8 @@ def test_device_gm_id_and_density_track_ngspice(predicted, committed_netlist, tm
     text = ngspice.run(tmp_path / "op", operating_deck(committed_netlist))
     found = ngspice.figures(text)
     devices = read_sizes(SIZES)
-    for name in SIGNAL_DEVICES:
-        model = "sg13_lv_pmos" if name in ("M5", "M7") else "sg13_lv_nmos"
+    for name in size.SIGNAL_DEVICES:
+        model = f"sg13_lv_{devices[name]['kind']}"
         gm = found[f"@n.xdut.x{name.lower()}.n{model}[gm]"]
         current = abs(found[f"@n.xdut.x{name.lower()}.n{model}[ids]"])
         width = devices[name]["w"] * devices[name]["m"]

@@ -1,0 +1,279 @@
+import argparse
+import json
+import math
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import candidates  # noqa: E402
+
+# mos, passives, vdd and temperature
+CORNERS = {
+    "tt": ("mos_tt", "typ", 1.2, 27),
+    "slow_hot": ("mos_ss", "wcs", 1.14, 85),
+    "fast_cold": ("mos_ff", "bcs", 1.26, -40),
+    "ss_cold": ("mos_ss", "typ", 1.2, -40),
+    "ff_hot_low": ("mos_ff", "typ", 1.14, 85),
+    "ss_bcs_hot_low": ("mos_ss", "bcs", 1.14, 85),
+    "ss_bcs_hot_high": ("mos_ss", "bcs", 1.26, 85),
+    "ff_wcs": ("mos_ff", "wcs", 1.2, 27),
+    "sf": ("mos_sf", "typ", 1.2, 27),
+    "fs": ("mos_fs", "typ", 1.2, 27),
+}
+SIGNOFF = ("tt", "slow_hot", "fast_cold")
+BOUNDS = dict(finger=(1.5, 6), m6=(6, 40), m1=(1, 8), m2=(3, 30), m3=(1, 12), m4=(6, 36), m7=(2, 36),
+              finger7=(0.5, 5), l7=(0.13, 1.0), R6=(60, 500), RB=(250, 1500), R1=(250, 1800), Rf=(150, 1500),
+              RL4=(120, 1000), C6=(0.5e-12, 6e-12), C1=(0.5e-12, 5e-12), Cc=(0.3e-12, 4e-12), C3=(0.3e-12, 4e-12),
+              Cz=(0.08e-12, 2e-12), I1=(0.2e-3, 2e-3), I6=(1e-3, 8e-3), I2=(0.5e-3, 4e-3), I7=(0.3e-3, 4e-3),
+              V3=(0.03, 0.45), l1=(0.13, 0.3), l6=(0.13, 0.25))
+BOOSTER = dict(m8=(1, 30), finger8=(1, 5), l8=(0.13, 0.2), C8=(0.5e-12, 6e-12), I8=(0.2e-3, 4e-3))
+COUNTS = {"m1", "m2", "m3", "m4", "m6", "m7", "m8"}
+# the start-up devices sit in triode by design
+STARTUP = {"MS1", "MS2", "MS3"}
+FIGURES = {"idd": r"^idd_ma\s*=\s*(\S+)", "gain": r"^gain_db\s*=\s*(\S+)", "s11": r"^s11_db\s*=\s*(\S+)",
+           "edge": r"^f3db_ghz\s*=\s*(\S+)", "nf": r"^nf_db\s*=\s*(\S+)"}
+BOLTZMANN = 1.380649e-23
+
+
+# layout allowance: cap_cmim has no plate-to-substrate capacitance in the kit's model, so 9 fF a pF is put
+# on the gate side of each coupling plate, and a few femtofarads of wiring on the signal nodes
+PLATES = {"C6": "g6", "C1": "g1", "Cc": "g2", "C3": "g3", "Cz": "zo", "C8": "g8"}
+WIRING = {"in": 15e-15, "x": 5e-15, "gb": 5e-15, "z": 5e-15, "zo": 5e-15, "out": 5e-15}
+
+
+def plates(values):
+    # plate side lengths in um
+    if "netlist" in values:
+        found = re.findall(r"^x(\w+) \S+ \S+ cap_cmim w=(\S+) l=(\S+)", values["netlist"], re.M | re.I)
+        return {name: (float(w) * 1e6, float(l) * 1e6) for name, w, l in found}
+    return {name: (size["w"], size["l"]) for name, (kind, rf, pins, size) in candidates.devices(values).items()
+            if kind == "cmim"}
+
+
+def allowance(values):
+    lines = []
+    for name, (w, l) in plates(values).items():
+        if name in PLATES:
+            farads = 1.5e-15 * w * l
+            lines.append(f"cplate{name.lower()} xdut.{PLATES[name]} 0 {0.009 * farads:.4g}")
+    lines += [f"cwire{node} xdut.{node} 0 {farads:.4g}" if node not in ("in", "out") else f"cwire{node} {node} 0 {farads:.4g}"
+              for node, farads in WIRING.items()]
+    return "\n".join(lines)
+
+
+def transistors(values):
+    if "netlist" in values:
+        found = re.findall(r"^x(\w+) .* sg13_lv_(nmos|pmos) ", values["netlist"], re.M | re.I)
+        return [(name.upper() if name.lower().startswith("m") else name, kind) for name, kind in found]
+    return [(name, kind) for name, (kind, rf, pins, size) in candidates.devices(values).items() if kind in ("nmos", "pmos")]
+
+
+def deck(values, corner):
+    mos, passive, vdd, temp = CORNERS[corner]
+    extra = allowance(values) if values.get("allowance") else ""
+    headroom = "\n".join(
+        f"print @n.xdut.x{name.lower()}.nsg13_lv_{kind}[vds] @n.xdut.x{name.lower()}.nsg13_lv_{kind}[vdss]"
+        for name, kind in transistors(values))
+    subcircuit = values["netlist"] if "netlist" in values else candidates.subcircuit(values)
+    return f"""study candidate at {corner}
+.lib cornerMOSlv.lib {mos}
+.lib cornerRES.lib res_{passive}
+.lib cornerCAP.lib cap_{passive}
+.temp {temp}
+{subcircuit}
+xdut in out vdd 0 lna
+{extra}
+vsupply vdd 0 {vdd}
+vsource source 0 dc 0 ac 1
+rsource source block 50
+cblock block in 10n
+cload out 0 200f
+.options reltol=1e-4
+.control
+set num_threads=1
+op
+let idd_ma = -i(vsupply) * 1e3
+print idd_ma
+{headroom}
+* a 50 MHz grid that holds 2, 5.2 and 5.8 GHz
+ac lin 300 0.05e9 15e9
+let gain = db(v(out) / v(in))
+let s11 = db(2 * v(in) / v(source) - 1)
+meas ac gain_db find gain at=5.2e9
+meas ac s11_db max s11 from=2e9 to=5.8e9
+let peak = vecmax(gain)
+let count = length(gain)
+let index = 0
+let top = 0
+while index < count
+  if gain[index] >= peak
+    let top = index
+  end
+  let index = index + 1
+end
+let index = top
+let edge = frequency[count - 1]
+while index < count - 1
+  if gain[index + 1] <= peak - 3
+    let edge = frequency[index] + (frequency[index + 1] - frequency[index]) * (peak - 3 - gain[index]) / (gain[index + 1] - gain[index])
+    break
+  end
+  let index = index + 1
+end
+let f3db_ghz = real(edge) / 1e9
+print f3db_ghz
+noise v(out) vsource lin 1 5.2e9 5.2e9
+setplot noise1
+let nf_db = 10 * log10(1 + (inoise_spectrum^2 - 4 * {BOLTZMANN} * {temp + 273.15} * 50) / (4 * {BOLTZMANN} * 290 * 50))
+print nf_db
+.endc
+.end
+"""
+
+
+def simulate(values, corner):
+    folder = tempfile.mkdtemp(prefix="study.")
+    try:
+        shutil.copyfile(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", Path(folder) / ".spiceinit")
+        Path(folder, "deck.sp").write_text(deck(values, corner))
+        environ = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environ)
+        return read(run.stdout + run.stderr, values)
+    finally:
+        shutil.rmtree(folder)
+
+
+def read(text, values):
+    result = {}
+    for key, pattern in FIGURES.items():
+        match = re.search(pattern, text, re.M)
+        try:
+            result[key] = float(match.group(1)) if match else None
+        except ValueError:
+            result[key] = None
+    headroom = {}
+    for name, kind in transistors(values):
+        if name in STARTUP:
+            continue
+        base = re.escape(f"@n.xdut.x{name.lower()}.nsg13_lv_{kind}")
+        found = [re.search(base + rf"\[{key}\] = (\S+)", text) for key in ("vds", "vdss")]
+        if all(found):
+            headroom[name] = abs(float(found[0].group(1))) - abs(float(found[1].group(1)))
+    result["headroom"] = headroom
+    result["complete"] = all(result[key] is not None for key in FIGURES) and bool(headroom)
+    return result
+
+
+def evaluate(values, corners=SIGNOFF, pool=None):
+    if pool is None:
+        with ThreadPoolExecutor(len(corners)) as own:
+            return dict(zip(corners, own.map(lambda corner: simulate(values, corner), corners)))
+    return dict(zip(corners, pool.map(lambda corner: simulate(values, corner), corners)))
+
+
+# the rows with margins for mismatch, and VDsat + 0.1 V on every device with 20 mV to spare
+TARGETS = {"gain": 15.5, "s11": -10.5, "edge": 5.93, "idd": 11.4, "headroom": 0.12}
+
+
+def cost(results):
+    penalty = 0.0
+    noise = []
+    for result in results.values():
+        if not result["complete"]:
+            return math.inf
+        penalty += 2 * max(0, TARGETS["gain"] - result["gain"]) + 2 * max(0, result["s11"] - TARGETS["s11"])
+        penalty += 10 * max(0, TARGETS["edge"] - result["edge"]) + 3 * max(0, result["idd"] - TARGETS["idd"])
+        penalty += 20 * sum(max(0, TARGETS["headroom"] - value) for value in result["headroom"].values())
+        noise.append(result["nf"])
+    return max(noise) + 0.2 * sum(noise) / len(noise) + penalty
+
+
+def clip(values, bounds):
+    result = dict(values)
+    for key, (low, high) in bounds.items():
+        result[key] = min(high, max(low, result[key]))
+        if key in COUNTS:
+            result[key] = int(round(result[key]))
+    return result
+
+
+def mutate(values, bounds, sigma, generator):
+    result = dict(values)
+    for key in generator.sample(sorted(bounds), generator.randint(1, 4)):
+        step = values[key] * math.exp(generator.gauss(0, sigma))
+        if key in COUNTS and generator.random() < 0.3:
+            step += generator.choice((-1, 1))
+        result[key] = step
+    return clip(result, bounds)
+
+
+def search(values, bounds, seed, count, log):
+    # a (1+1) evolution strategy in log space: one candidate a step, kept only when it costs less
+    generator = random.Random(seed)
+    with ThreadPoolExecutor(len(SIGNOFF)) as pool:
+        best = clip(values, bounds)
+        best_cost = cost(evaluate(best, pool=pool))
+        sigma = 0.15
+        for step in range(count):
+            trial = mutate(best, bounds, sigma, generator)
+            results = evaluate(trial, pool=pool)
+            trial_cost = cost(results)
+            if trial_cost < best_cost:
+                best, best_cost = trial, trial_cost
+                sigma = min(0.4, sigma * 1.3)
+                with open(log, "a") as stream:
+                    stream.write(json.dumps({"step": step, "cost": best_cost, "values": best}) + "\n")
+            else:
+                sigma = max(0.02, sigma * 0.95)
+    return best, best_cost
+
+
+def show(results):
+    for corner, result in results.items():
+        least = min(result["headroom"].items(), key=lambda item: item[1])
+        print(f"{corner:16s} gain {result['gain']:6.2f} dB  nf {result['nf']:5.2f} dB  s11 {result['s11']:6.2f} dB  "
+              f"edge {result['edge']:5.2f} GHz  idd {result['idd']:5.2f} mA  least headroom {least[1]:+.3f} V ({least[0]})")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="search or show candidates of the topology study")
+    parser.add_argument("values", help="JSON file of the starting values, or a netlist of the subcircuit lna to show")
+    parser.add_argument("--search", type=int, default=0, help="steps of the search, 0 to only show the candidate")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--booster", action="store_true", help="search the complementary booster's values too")
+    parser.add_argument("--allowance", action="store_true", help="judge with the layout allowance")
+    parser.add_argument("--halve", action="store_true", help="show the candidate with M2 halved")
+    parser.add_argument("--crossings", action="store_true", help="show the crossings outside the sign-off corners")
+    parser.add_argument("--log", default="build/study/search.jsonl")
+    args = parser.parse_args(argv)
+    if args.values.endswith((".spice", ".sp")):
+        # an exported netlist, shown as it is
+        values = {"netlist": Path(args.values).read_text()}
+    else:
+        values = candidates.load(args.values)
+    if args.allowance:
+        values["allowance"] = 1
+    if args.search:
+        bounds = dict(BOUNDS, **BOOSTER) if args.booster else BOUNDS
+        Path(args.log).parent.mkdir(parents=True, exist_ok=True)
+        values, best = search(values, bounds, args.seed, args.search, args.log)
+        print(json.dumps(values))
+    if args.halve and "netlist" in values:
+        parser.error("--halve takes a JSON file of values; for a netlist, patch its sizes file and export it")
+    if args.halve:
+        # the fault halves M2 alone, so the replica line stays and M2's current halves with its width
+        values = dict(values, m2=values["m2"] // 2, I2=values["I2"] * (values["m2"] // 2) / values["m2"])
+    corners = [name for name in CORNERS if name not in SIGNOFF] if args.crossings else SIGNOFF
+    show(evaluate(values, corners))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

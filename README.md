@@ -6,15 +6,15 @@ sg13_lv_pmos devices, rppd resistors and cap_cmim capacitors, and runs from
 1.2 V. The Python tool and the block are developed together, and the block,
 signed off against its locked specification, is the proof that the tool works.
 
-The tool has one command, `chrsize`, with the verbs `lut`, `size`, `sim`,
-`layout` and `diag`. This release builds the lookup tables of both devices,
-sizes the block's first topology from its specification, writes the sizes into
-the xschem schematic and exports its netlist, simulates it with the five
-benches over the sign-off corners and mismatch, draws the layout primitives
-(mos, pair, rppd, cmim and guard) and their five test cells, and checks the
-guard rings of any GDS. The diagnosis, the block's layout and its views are not
-built yet, and each stands as a row in signoff/pending, as does every row of
-the specification that the schematic misses.
+The tool has one command, `chrsize`, with the verbs `lut`, `size`, `netlist`,
+`sim`, `layout` and `diag`. This release builds the lookup tables of both
+devices, sizes the block that the topology study chose, from its specification,
+writes the sizes into the xschem schematic and exports its netlist, simulates
+it with the five benches over the sign-off corners and mismatch, draws the
+layout primitives (mos, pair, rppd, cmim and guard) and their five test cells,
+and checks the guard rings of any GDS. The diagnosis, the block's layout and
+its views are not built yet, and each stands as a row in signoff/pending, as
+does every row of the specification that the schematic misses.
 
 ## Set-up on a fresh machine
 
@@ -40,13 +40,19 @@ list holds a row.
 
 ## The block
 
-The LNA is the plan's first topology. M1 is a common-gate input device whose
-source is the input pin, with RB as the DC path of the input and R1 as its load
-at node x. M2, the cancelling device, is driven from the input through Cc, and
-M3, the summing device, from x through C3. Both sink current from node z, where
-the channel noise of M1 cancels when gm3 R1 = gm2 Rs RB / (Rs + RB). M4, Rf and
-RL4 form the shunt-feedback output stage, M5 delivers the current of M2 and M3
-into z, and M7 carries most of the M4 current.
+The LNA is a gm-boosted common-gate noise-cancelling stage with a
+complementary booster, attempt 6 of the topology study. The booster pair M6
+and M8 takes the input through C6 and C8 and drives node gb against the load
+R6, so gb carries an amplified, inverted copy of the input. M1 is the
+common-gate input device. Its source is the input pin, its gate is driven from
+gb through C1, RB is the DC path of the input and R1 is its load at node x.
+M2, the cancelling device, is driven from gb through Cc, and M3, a source
+follower driven from x through C3, carries M2's current. The two meet at node
+z, where they add the signal and oppose the channel noise of M1. Cz couples z
+into the shunt-feedback output stage of M4, Rf from out to its gate zo, the
+load RL4 and the PMOS source M7. LNA design (doc/design.rst) describes the
+circuit and its relations, and Topology study (doc/nf_study.rst) gives the
+attempts and why this one was chosen.
 
 | port | direction | description |
 |---|---|---|
@@ -56,20 +62,29 @@ into z, and M7 carries most of the M4 current.
 | vss | ground | also the substrate |
 
 The bias is a constant-gm reference (MB1 to MB4 with RREF) with a start-up
-branch (MS1 to MS3). Three lines leave it, each through an rppd into a 2 pF
-cap_cmim.
+branch (MS1 to MS3). MB2 is MB1 repeated reference_ratio times, so that both
+reference devices have the same finger width. Six lines leave the reference.
+Each has a 2 pF cap_cmim bypass, and each reaches its gate through a 10 kohm
+rppd except vbp, which M7 takes directly behind the filter resistor RFP.
 
 | line | made by | sets |
 |---|---|---|
-| g1 | MB7 into the M1 replica MB8 over RBR, a scaled RB | M1 |
-| vb2 | MB5 into the M2 replica MB6 | M2 and M3, through RG2 and RG3 |
-| vbp | MB10 into the pmos diode MB9 | M5 and M7 |
+| vb6 | MB11 into the M6 replica MB12 | M6, through RG6 |
+| vb8 | MB15 out of the M8 diode MB14 | M8, through RG8 |
+| vb1 | MB7 into the M1 replica MB8 over RBR, which is m1 times RB | M1, through RG1 |
+| vb2 | MB5 into the M2 replica MB6 | M2, through RG2, and so the current of M3 |
+| vb3 | MB13 through RB3 from vdd | M3, through RG3, and so the DC of z |
+| vbp | MB10 out of the M7 diode MB9, through RFP | M7 |
 
-The reference's own pmos line keeps the replica feeds at a low VDsat, and the
-signal line lets M5 and M7 run at a low gm/ID for their noise. Every
-signal-path device is the kit's RF symbol (rfmode=1) in units of two fingers,
-and every bias device has whole fingers of the same width, so that the lookup
-tables hold for each of them.
+MB7, MB5 and MB11 are PMOS copies of the reference's line pb, and MB13, MB10
+and MB15 are NMOS copies of its line nb. The replicas MB8, MB6 and MB12 are
+each one two-finger unit of their device, so that the device runs at the
+replica's current density, and the diodes MB9 and MB14 are one finger of M7
+and M8. No mirror sets the current of M4. It carries M7's current and RL4's,
+(vdd - VGS4) / RL4, so it follows the supply. Every signal-path device is the
+kit's RF symbol (rfmode=1, pre_layout=1) in units of two fingers at the
+specification's finger width of its kind, and every bias device has fingers
+near that width, so that the lookup tables hold for each of them.
 
 design/lna_sizes.toml holds every device value and is written by the sizing.
 `make netlist` writes its values into xschem/lna.sch and exports
@@ -77,15 +92,27 @@ build/netlist/lna.spice with `xschem -n -s -q -x`, the kit's xschemrc and
 PDK=ihp-sg13g2, as `.subckt lna in out vdd vss`. It creates $HOME/.xschem when
 it is missing, and fails on any error, warning or missing-symbol line of
 xschem, on an empty netlist and on a netlist without that subcircuit line.
-tests/test_netlist.py compares every exported device, size and pin with the
-sizes file in both directions.
+It then compares every exported device, size and pin with the sizes file and
+with the connection table of chrsize/netlist.py in both directions, and fails
+on any difference. tests/test_netlist.py tests these checks.
+
+| option | meaning | default |
+|---|---|---|
+| --sizes | sizes file | design/lna_sizes.toml |
+| --schematic | schematic that receives the values | xschem/lna.sch |
+| --out | folder for the netlist | build/netlist |
+| --topology | connection table that the export is held to, complementary or boosted | complementary |
+
+`chrsize netlist --topology boosted` holds an export to the topology study's
+stage without the complementary booster, the connection table without M8, C8,
+RG8, MB14, MB15 and CF8, which xschem/study/boosted.sch draws.
 
 ## Sizing
 
 `chrsize size lna --spec specs/lna_5g.toml` sizes the block from the
 specification and the lookup tables of tt, slow_hot and fast_cold, with the RF
 tables for the signal path. It writes design/lna_sizes.toml and the values of
-xschem/lna.sch.
+xschem/lna.sch. `make size` runs it, in about 10 s on this machine.
 
 | option | meaning | default |
 |---|---|---|
@@ -94,56 +121,83 @@ xschem/lna.sch.
 | --out | sizes file | design/lna_sizes.toml |
 | --schematic | schematic that receives the values, or none | xschem/lna.sch |
 
-The sizing follows the gm/ID method. It sets the reference and its lines
-first, then M4 at its gm/ID with z and out at VGS4, M2 at its current and
-gm/ID at that voltage, and M1 from the input conductance target, gm1 + gmb1 +
-1/RB, at its gm/ID. R1 follows from the VDS1 target, and M3 from the
-cancellation condition at a whole number of units, after which R1 is set again
-so that the condition holds exactly. M5 is sized from I2 + I3 and M7 from the
-M4 current that RL4 does not carry. Rf comes from the gain relation gmz Rf A /
-(1 + A). Each mirror copy and replica is sized at its own VDS, and every width
-is rounded to whole fingers or units before the currents are taken again.
+The sizing follows the gm/ID method on the relations of LNA design
+(doc/design.rst, Relations), from the gm/ID and length that the specification
+gives each signal device and the currents that it gives M6, M8, M1, M2 and M7.
+It sets the reference first. R6 then follows from the target booster gain A =
+(gm6 + gm8) / (gds6 + gds8 + 1/R6 + the gate feeds on gb), solved together
+with V(gb) = vdd - R6 (I6 - I8). M2 is sized at the target V(z), M3 carries
+M2's current at its own gm/ID, and the line vb3 sits VGS3 above V(z). M1 and
+RB make the input conductance gm1 (1 + A) + gmb1 + 1/RB, with the loading of
+x, equal to the `conductance` target. R1 beside RG3 is `cancellation` (2.27)
+times the value that meets the cancellation condition gm3 R1 = A gm2 (Rs ||
+RB), which trades part of the cancellation for gain and a lower noise share of
+R1. The output stage has V(out) = VGS4 and I4 = I7 + (vdd - VGS4) / RL4, and
+Rf, RL4 and the coupling capacitors take the specification's values. Each
+signal device is rounded to whole units and its bias taken again.
+
+Each mirror copies the reference at another drain voltage than its own, so the
+sizing then scales the feeds MB11, MB15, MB7, MB5 and MB10 and the resistor
+RB3 until the operating point at tt carries the specification's currents of
+M6, M8, M1, M2 and M7 within 0.1 percent and its V(z) within 1 mV. It fails
+when that takes more than 20 steps.
 
 It then solves the DC operating point at each sign-off corner from that
-corner's tables, rppd and cap_cmim values and supply, and predicts gain, NF,
-S11, the -3 dB edge and the supply current from a small-signal model of the
-signal path. The predictions are made at tt, at both ends of the
-input-conductance window and at slow_hot and fast_cold. They are of the
-schematic form (pre_layout=1) without wiring, and the S11 budget keeps 30 fF of
-input capacitance for the layout. A noise table gives the excess noise factor
-of each source at 5.2 GHz.
+corner's tables, rppd and cap_cmim values and supply. Under rfmode=1 the
+tables' operating-point capacitances leave out about 40 percent of the gate
+capacitance at L 0.13 um, so a short ngspice run at each corner holds each
+signal device's terminals on voltage sources at its bias. Its ac runs at 5.2
+GHz and at a hundredth of that give the device's capacitance matrix and the
+conductance that grows as f^2, and its .noise run at 5.2 GHz gives the noise
+current at the drain and at the gate.
 
-The sizing fails, prints each failure and writes nothing when a device has
-less than VDsat + 0.1 V of VDS at any of the three corners, when the input
-conductance leaves its window at any corner, when the input capacitance with
-the reserve exceeds the budget at either end of the window at 2 or 5.8 GHz, or
-when the start-up device MS2 sinks less than five times the current of the
-pull-up MS3. A missing or garbled specification, a missing table and an
+A small-signal model of the signal path then predicts gain, NF, S11, the -3 dB
+edge and the supply current. It holds the nodes in, g6, g8, gb, g1, x, g2, g3,
+z, zo and out, and the six gate lines with their bypass capacitors and gate
+resistors. The predictions are made at tt, at both ends of the
+input-conductance window and at slow_hot and fast_cold. At each end of the
+window, M1's gm and gmb are scaled until the network's input conductance at
+5.8 GHz sits at that end. The predictions are of the schematic form
+(pre_layout=1) without wiring. The sizing prints these tables.
+
+| table | content |
+|---|---|
+| signal devices at tt | units, total width, L, ID, gm/ID, ID/W, VGS and VDS of M6, M8, M1, M2, M3, M4 and M7 |
+| resistors at tt | every rppd in ohms |
+| predicted figures | gain, NF, S11, the edge and the supply current against their limits, marked miss where they miss, and the input conductance and capacitance at 5.8 GHz, in the columns tt, each end of the window, slow_hot and fast_cold |
+| capacitance budget | at each end of the window, at 2 and 5.8 GHz, the largest input capacitance that keeps S11 at its limit, against the capacitance present with the 30 fF kept for the layout |
+| excess noise factor | each noise source at 5.2 GHz and tt, largest first, and their total |
+| operating point | the voltages of in, x, gb, z, out and the six lines, the reference and branch currents, the booster gain A, the cancellation ratio gm3 Rx / (A gm2 Rp), the input conductance in closed form and at 5.8 GHz, and the supply current, at the three corners |
+| headroom | VDS against VDsat + 0.1 V of every device but the start-up devices at the three corners, marked miss where it falls short, and the least headroom at each corner |
+
+The last lines give the start-up release at each corner, the current that MS2
+sinks as a multiple of the current of the pull-up MS3. LNA datasheet
+(doc/datasheet.rst) gives the committed sizes' predictions beside the
+simulated figures.
+
+The sizing fails, prints each failure and writes nothing when the network's
+input conductance at 5.8 GHz leaves `input_window` (21 to 28 mS) at any of the
+three corners, when the input capacitance with the reserve exceeds the budget
+at either end of the window at 2 or 5.8 GHz, when a device keeps less than
+VDsat + 0.1 V at any of the three corners, or when MS2 sinks less than five
+times the current of MS3. A missing
+table, or one swept with another finger width or without a length that the
+specification uses, stops it with the `chrsize lut` command that makes the
+table. A missing or garbled specification, an M8 current not below M6's and an
 unknown block stop it with a message.
 
-The small-signal model holds the nodes in, x, g2, g3, z and out, and the gate
-lines g1 and vbp with their bypass capacitors and filter resistors, because
-Cgs and Cgd couple a few percent of the signal onto those lines and that cost
-0.3 dB of gain at tt.
-
-The committed sizes give these predictions, printed by `make lut size` on this
-tree. They miss gain and NF at every corner and the edge at slow_hot, and the
-topology study is where the block is meant to close them.
-
-| figure | limit | tt | slow_hot | fast_cold |
-|---|---|---|---|---|
-| gain at 5.2 GHz (dB) | at least 15 | 10.75 | 9.25 | 11.56 |
-| NF at 5.2 GHz (dB) | at most 4.5 | 8.39 | 9.29 | 7.55 |
-| S11, 2 to 5.8 GHz (dB) | at most -10 | -11.92 | -12.08 | -11.88 |
-| -3 dB edge (GHz) | at least 5.8 | 6.32 | 5.54 | 7.10 |
-| supply current (mA) | at most 12 | 8.89 | 7.97 | 9.77 |
-
-tests/test_size_lna.py holds the sizing's operating point to ngspice's .op of
-the exported netlist, within 10 mV on the node voltages and 2 percent on the
-supply current, at tt and slow_hot. tests/test_tracking.py holds the predicted
-gain, NF, S11, supply current, device gm/ID and current density, and each noise
-source's excess noise factor to the benches at tt, within the band that
-doc/datasheet.rst states.
+tests/test_size_lna.py holds the sizing to the committed sizes, which it must
+reproduce exactly, the sized operating point at tt to the specification's
+currents within 0.5 percent, and the sizing's operating point to ngspice's .op
+of the exported netlist within 10 mV on the node voltages of its table and 2
+percent on the supply current, at tt and slow_hot. tests/test_tracking.py
+holds the predictions at tt to the benches, on tables and a netlist that it
+builds itself, within the bands that LNA datasheet (doc/datasheet.rst,
+Tracking of the sizing model) states. It holds gain, NF, S11 and the supply
+current, each signal device's gm/ID and current density against ngspice's
+operating point, and the excess noise factor of each source of at least 0.1
+against the .noise breakdown, where M6 and M8 must be among those sources. The
+edge is not held.
 
 ## Benches
 
@@ -195,16 +249,17 @@ signoff/lna.toml names the ac, sp, noise and twotone benches, which the
 specification's rows use. No row uses trnoise, so `signoff run` does not run
 it, and `chrsize sim` does.
 
-These are the run times of one bench run on one thread, from `make sim` on
-this machine's 8 cores with up to eight runs at once.
+These are the run times of one bench run on one thread, the median over the
+runs of one `make sim` of the committed design on this machine's 8 cores with
+up to eight runs at once.
 
 | bench | seconds a run |
 |---|---|
-| ac | 1.1 |
-| sp | 0.3 |
+| ac | 1.3 |
+| sp | 0.4 |
 | noise | 0.5 |
-| twotone | 26 |
-| trnoise | 200 |
+| twotone | 39 |
+| trnoise | 270 |
 
 ## Simulation
 
@@ -233,9 +288,9 @@ cornerMOSlv, cornerRES and cornerCAP (their mismatch sections for a sample),
 `.include` of the netlist, followed by the rest of the bench. Every run has its
 own folder under OUT/runs/BENCH/CORNER (with `_seed_N` for a sample) holding
 the kit's .spiceinit, a pool of workers runs them, and one line is printed as
-each finishes. Seed n is signoff's sample n: with `--seed 1 --mc 30` the worst
-samples read 8.885 dB of gain at seed 10 and 9.278 dB of NF at seed 13, the
-figures of signoff's samples 10 and 13.
+each finishes. Seed n is signoff's sample n, so `--seed 1 --mc 30` runs the
+30 samples that signoff judges, and the sample at seed n gives the figures of
+signoff's sample n.
 
 It writes OUT/table.md, which holds every row of the specification at each
 corner with the worst corner marked, the mismatch statistics (mean, sigma, the
@@ -249,6 +304,55 @@ are complete. An ngspice error, a failed measure, a failed post script or an
 unparsed figure stops the verb with the run folder named. The same seed gives
 the same figures to the last printed digit, the trnoise figures excepted
 (tests/test_sim.py).
+
+## Topology study
+
+The block's stage was chosen from six recorded attempts, which Topology study
+(doc/nf_study.rst) gives with their figures. The study's recorded values and
+sizes files are in design/study/ and its scripts in study/. CI (.ci/run) runs
+none of them, so `make study`, the searches and the crossings are run by hand.
+
+`make study` runs attempts 2 to 5, from design/study/NAME_sizes.toml for
+boosted_plan, boosted_searched and boosted_robust on the stage without M8 and
+for complementary on the block's own stage. For each it copies the schematic
+of its topology, xschem/study/boosted.sch or xschem/lna.sch, into
+build/study/NAME/, where `chrsize netlist --topology` writes the sizes into
+the copy and exports and checks it. It then runs `chrsize sim lna` with the
+ac, sp and noise benches at the three corners and 30 mismatch samples at tt
+from seed 1 into build/study/NAME/sim. `make study STUDY="name:topology ..."`
+runs other attempts. Attempt 6 is the committed design, which `make sim` runs.
+The four attempts took about 95 s in the last run on this machine.
+
+`python3 study/candidates.py VALUES` reads a candidate's values from a JSON
+file of design/study/, writes its sizes file with `--sizes FILE`, headed by
+`--title`, and its `.subckt lna` with `--subcircuit FILE`, and prints its
+estimated area. The estimate adds the MIM plates, the rppd bodies and the
+two-finger units and takes half again for wiring. Given a sizes file (.toml),
+it prints the area alone.
+
+`python3 study/search.py VALUES` shows a candidate, given as JSON values or as
+an exported netlist that holds `.subckt lna`, at the three sign-off corners.
+It prints gain, NF, S11, the edge, the supply current and the device with the
+least headroom above VDsat at each corner, from an ngspice deck of its own that
+reads the same figures as the benches. It sets PDK=ihp-sg13g2 for ngspice and
+takes the kit from `$PDK_ROOT`.
+
+| option | meaning | default |
+|---|---|---|
+| --search | steps of the search, a (1+1) evolution strategy from the values that prints the best values as JSON, or 0 to show the candidate alone | 0 |
+| --seed | seed of the search | 1 |
+| --booster | search the complementary booster's values too | off |
+| --allowance | judge with the layout allowance, 9 fF a pF on the gate plate of each coupling capacitor, 15 fF at in and 5 fF on x, gb, z, zo and out | off |
+| --halve | show the candidate with M2 halved, for JSON values | off |
+| --crossings | show the crossings outside the sign-off corners in place of them | off |
+| --log | file to which the search adds each improvement | build/study/search.jsonl |
+
+The crossings are mos_ss at -40 C with typical passives and 1.2 V, mos_ff at
+85 C with typical passives and 1.14 V, mos_ss with bcs passives at 85 C at both
+1.14 V and 1.26 V, mos_ff with wcs passives at 27 C and 1.2 V, and mos_sf and
+mos_fs at 27 C with typical passives and 1.2 V. Design review table
+(doc/design_review.rst, Review of the chosen topology) and signoff/pending
+give what they show on the block.
 
 ## Layout
 
@@ -297,6 +401,14 @@ a pool of workers runs the processes, and one line is printed as each finishes.
 A temperature list that begins with a negative value is given with an equals
 sign, as in `--temp=-40,27,85`, because otherwise the option parser takes it
 for an option of its own.
+
+`make lut` sweeps each kind at the finger width and the lengths that the
+specification gives it, sg13_lv_nmos with 3.24 um fingers at L 0.13 and 1.0 um
+and sg13_lv_pmos with 2.3375 um fingers at L 0.13, 0.4 and 1.0 um, with both
+models at the three sign-off corners, mos_tt at 27 C, mos_ss at 85 C and
+mos_ff at -40 C. `chrsize size lna` refuses a table swept with another finger
+width or without a length that the specification uses, and names the
+`chrsize lut` command that makes the table it needs.
 
 The grid is VGS from 0 to 1.3 V in 25 mV steps, VDS from 0 to 1.3 V in 50 mV
 steps, VSB of 0, 0.15, 0.3 and 0.45 V, and the listed lengths. For the pmos
@@ -347,13 +459,14 @@ A missing table fails with the command that makes it. A point outside the grid,
 a gm/ID above the peak and a point where the quantity has no value raise
 LutError.
 
-On a listed length the lookup between grid lines (VGS 0.6125 V, VDS 0.625 V,
-VSB 0.075 V, mos_tt, 27 C) is within 0.9 percent of a direct ngspice operating
-point for id_w and within 0.3 percent for gm_id, ft, cgg_w, cdb_w, csb_w and
-gamma, for both devices. Halfway between 0.13 and 0.2 um the interpolation,
-being linear in L, is off by up to 4.4 percent on the nmos and by up to 20
-percent (fT) on the pmos, so a length that the design uses belongs in --l. These errors are printed
-by `python3 -m pytest -q -s tests/test_lut.py -k lookup`.
+On a listed length the lookup of the default 5 um unit between grid lines
+(VGS 0.6125 V, VDS 0.625 V, VSB 0.075 V, mos_tt, 27 C) is within 0.9 percent of
+a direct ngspice operating point for id_w and within 0.3 percent for gm_id, ft,
+cgg_w, cdb_w, csb_w and gamma, for both devices. Halfway between 0.13 and
+0.2 um the interpolation, being linear in L, is off by up to 4.4 percent on the
+nmos and by up to 20 percent (fT) on the pmos, so a length that the design uses
+belongs in --l, and the sizing checks that it is there. These errors are
+printed by `python3 -m pytest -q -s tests/test_lut.py -k lookup`.
 
 ### Runs
 
@@ -366,7 +479,8 @@ missing output file.
 at mos_tt, mos_ss and mos_ff at 27 C, six processes on the 8 cores of this
 machine, in 1.95 to 2.06 s of wall time over four runs of the 1.3 V grid, with
 each ngspice process taking 1.0 to 1.8 s. `make lut`, which sweeps both models
-at the three sign-off corners in six calls, took 12.7 s on the same machine.
+of both kinds at the three sign-off corners in twelve calls of one process
+each, took 23.5 s on the same machine.
 
 ## Repository
 
@@ -375,14 +489,17 @@ at the three sign-off corners in six calls, took 12.7 s on the same machine.
 | chrsize/ | the package |
 | specs/lna_5g.toml | the specification and the sizing targets |
 | design/lna_sizes.toml | every device value, written by `chrsize size lna` |
-| xschem/ | lna.sch and lna.sym |
+| design/study/ | the values and sizes files of the topology study's attempts |
+| xschem/ | lna.sch, lna.sym, and study/boosted.sch, the study's stage without M8 |
+| study/ | candidates.py and search.py of the topology study |
 | scripts/ | lut_benchmark.py |
 | cells/ | SPICE schematics of the test cells |
 | benches/ | the ngspice decks of the benches |
 | signoff/ | lna.toml, the locked copy lna.limits.toml, and pending |
 | tests/ | pytest tests, cases/ (written by the project), faults/ (planted faults) |
-| doc/ | datasheet.rst and design_review.rst |
+| doc/ | design.rst, nf_study.rst, datasheet.rst and design_review.rst |
 | .ci/run | installs what it uses, runs `make test` and `make lna`, runs `signoff run signoff/lna.toml` and prints signoff/pending |
 
 The Makefile's targets `lut`, `size`, `netlist`, `sim`, `layout` and
 `check-layout` run one step each, and `make lna` runs them in that order.
+`make study` runs the topology study's attempts and is not part of `make lna`.
