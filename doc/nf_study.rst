@@ -27,17 +27,18 @@ of its topology's schematic, exports it with ``chrsize netlist`` and runs
 30 mismatch samples at tt from seed 1. Attempt 6 is the committed design, and
 its figures come from ``make sim``, which runs every bench at the three
 corners and 40 mismatch samples at tt from seed 11. The first topology's
-figures come from ``make sim`` at the commit before the study. The area is an estimate before
-layout by ``python3 study/candidates.py``, which adds the MIM plates, the rppd
-bodies and the two-finger units and takes half again for wiring.
+figures come from ``make sim`` at the commit before the study. The area is an
+estimate before layout by ``python3 study/candidates.py``, which adds the MIM
+plates, the rppd bodies and the two-finger units and takes half again for
+wiring.
 
 The sizes of attempts 3 to 6 came from ``study/search.py``, over about 6,000
 candidates in several runs. It is a (1+1) evolution strategy over the 26
 values of the gm-boosted stage (31 with the complementary booster), whose step
 changes one to four values in log space and is kept only when it lowers the
-cost. The cost is the worst corner's NF plus a
-fifth of the mean NF over the corners, with a penalty for each row past its
-target and for each device below its headroom target. study/candidates.py
+cost. The cost is the worst corner's NF plus a fifth of the mean NF over the
+corners, with a penalty for each row past its target and for each device below
+its headroom target. study/candidates.py
 writes a candidate's subcircuit and its sizes file from the values in
 design/study/. The search deck reads the same figures as the benches. On
 attempt 2 it agrees with ``chrsize sim lna`` in every printed digit of gain,
@@ -365,10 +366,11 @@ Attempt 3, searched
 
 A search from attempt 2 with every device held at VDsat + 0.1 V and margins of
 0.3 dB of gain, 0.08 GHz of edge and 0.2 mA of current meets every row but NF
-at the three corners. NF misses by 0.28 dB at tt and 1.14 dB at slow_hot. It
-went to the design review below, which found that the margins do not survive
-mismatch at slow_hot and fast_cold and that several devices sit on the
-headroom limit. Dropped for attempt 5.
+at the three corners. NF misses by 0.28 dB at tt and 1.14 dB at slow_hot. A
+point of this search went to the design review (Design review table, Review of
+the chosen topology), which found that the margins do not survive mismatch at
+slow_hot and fast_cold and that several devices sit on the headroom limit.
+Dropped for attempt 5.
 
 Attempt 4, complementary booster
 --------------------------------
@@ -412,19 +414,19 @@ where the NF definition counts the source at 290 K while the devices run at
 noise is the largest term and no path cancels it, because it reaches z through
 M2 with the same sign as the signal. Its share falls only as the booster's
 transconductance rises, gm6 + gm8 for the booster's current, and the booster
-already takes about 4.3 of the 10.9 mA at tt. The terms that follow, R1, M8, Rf, M1,
-M4 and RB, each lie near 0.2 and no one of them closes the gap.
+already takes about 4.3 of the 10.9 mA at tt. The terms that follow, R1, M8,
+Rf, M1, M4 and RB, each lie near 0.2 and no one of them closes the gap.
 
 The rows bind from the other side. At slow_hot the gain and the edge have
 0.67 dB and 0.12 GHz in hand, the current has 0.46 mA at fast_cold, and the
 margins of attempt 5 show that holding them without the complementary booster
 costs about 0.2 dB of NF. The attempts that met the other rows, 3, 4 and 6,
-ended between 4.65 and 4.79 dB at tt and between 5.50 and 5.66 dB at slow_hot, so
-the NF row is out of reach for this family in the schematic form, and it
-stays in signoff/pending with attempt 6's figures. The plan's searches with
-ideal bias and pre_layout=0 reached lower figures (chrsize architecture,
-Principal design tension), which a real bias and the schematic form did not
-reproduce.
+ended between 4.65 and 4.79 dB at tt and between 5.50 and 5.66 dB at
+slow_hot, so the NF row is out of reach for this family in the schematic
+form, and it stays in signoff/pending with attempt 6's figures. The plan's
+searches with ideal bias and pre_layout=0 reached lower figures (chrsize
+architecture, Principal design tension), which a real bias and the schematic
+form did not reproduce.
 
 The specification's fault half_cancel_w halves M2. On attempt 6 it raises NF
 by 0.42 dB at tt and 0.48 dB at slow_hot, but the nominal block already misses
