@@ -81,7 +81,8 @@ First review
        M5, and no current is balanced at z, since M3 carries M2's current.
      - ``chrsize size lna`` prints I4 and I7 at the three corners, I4 at
        3.68 mA at tt, 3.12 mA at slow_hot and 4.28 mA at fast_cold.
-       tests/test_size.py checks the relation by hand, tests/test_size_lna.py
+       tests/test_size.py checks the relation against a hand calculation,
+       tests/test_size_lna.py
        holds I7 to the specification at tt and V(out) and the supply current
        to ngspice's .op at tt and slow_hot, and tests/test_tracking.py holds
        the current density of M4 and M7 to ngspice at tt. RL4's share is U8.

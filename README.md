@@ -310,7 +310,7 @@ the same figures to the last printed digit, the trnoise figures excepted
 The block's stage was chosen from six recorded attempts, which Topology study
 (doc/nf_study.rst) gives with their figures. The study's recorded values and
 sizes files are in design/study/ and its scripts in study/. CI (.ci/run) runs
-none of them, so `make study`, the searches and the crossings are run by hand.
+none of them, so `make study`, the searches and the crossings run outside CI.
 
 `make study` runs attempts 2 to 5, from design/study/NAME_sizes.toml for
 boosted_plan, boosted_searched and boosted_robust on the stage without M8 and
