@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import random
 import re
 import shutil
@@ -13,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import candidates  # noqa: E402
+from chrsize import ngspice  # noqa: E402
 
 # mos, passives, vdd and temperature
 CORNERS = {
@@ -139,12 +139,11 @@ print nf_db
 
 
 def simulate(values, corner):
-    folder = tempfile.mkdtemp(prefix="study.")
+    folder = ngspice.prepare(tempfile.mkdtemp(prefix="study."))
     try:
-        shutil.copyfile(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", Path(folder) / ".spiceinit")
         Path(folder, "deck.sp").write_text(deck(values, corner))
-        environ = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environ)
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                             env=ngspice.environment())
         return read(run.stdout + run.stderr, values)
     finally:
         shutil.rmtree(folder)

@@ -135,11 +135,17 @@ def test_operating_point_against_ngspice(tables, committed_netlist, tmp_path, co
     assert found["idd"] == pytest.approx(point["idd"], rel=CURRENT_BAND)
 
 
-def test_ac_run_sees_more_gate_charge_than_the_operating_point(tables):
+@pytest.fixture(scope="module")
+def measured_tt(tables):
+    # one ac and noise run of every signal device at its tt bias, which both tests below read
     spec = size.load_spec(SPEC)
     design = {"devices": read_sizes(SIZES)}
     point = size.operating_point(design, spec, size.Tables(spec, tables), "tt")
-    measured = size.measured_admittances(point, design, spec)
+    return point, size.measured_admittances(point, design, spec)
+
+
+def test_ac_run_sees_more_gate_charge_than_the_operating_point(measured_tt):
+    point, measured = measured_tt
     for name in size.SIGNAL_DEVICES:
         charge = measured[name]["capacitance"]
         # rows and columns d, g, s, b; a terminal's own charge is positive and the charge is conserved
@@ -150,13 +156,10 @@ def test_ac_run_sees_more_gate_charge_than_the_operating_point(tables):
     assert gate > 1.2 * point["devices"]["M2"]["capacitance"][1, 1]
 
 
-def test_noise_run_holds_the_tables_channel_noise_and_a_small_gate_noise(tables):
+def test_noise_run_holds_the_tables_channel_noise_and_a_small_gate_noise(measured_tt):
     # the held drain carries channel, induced gate, gate and bulk resistance noise, measured here at 1.02
     # to 1.05 times the tables' 4kT (gamma gm + Rg gm^2) at tt, and the held gate about 0.5 percent of that
-    spec = size.load_spec(SPEC)
-    design = {"devices": read_sizes(SIZES)}
-    point = size.operating_point(design, spec, size.Tables(spec, tables), "tt")
-    measured = size.measured_admittances(point, design, spec)
+    point, measured = measured_tt
     for name in size.SIGNAL_DEVICES:
         table = point["devices"][name]["drain_noise"]
         assert 1.0 < measured[name]["drain_noise"] / table < 1.1, name
