@@ -3,14 +3,16 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 VENV := build/venv
-PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+# every target that runs Python depends on install, so the venv is always there when a recipe runs; a choice
+# made when make reads this file would see the venv of the previous run, or none on a fresh clone
+PYTHON := $(VENV)/bin/python
 # the source tree comes first, so that a planted fault in a copy of the project is what runs
 CHRSIZE := PYTHONPATH=$(CURDIR) $(PYTHON) -m chrsize
 PRIMS := prim_nmos prim_pmos prim_pair prim_rppd prim_cmim
 # the sign-off corners: process and temperature in pairs
 LUT_CORNERS := mos_tt:27 mos_ss:85 mos_ff:-40
 
-.PHONY: install lna lut size netlist sim study layout check-layout test signoff clean
+.PHONY: install lna lut size netlist sim sim-bound study layout check-layout test signoff clean
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv --system-site-packages $(VENV)
@@ -40,12 +42,23 @@ size: install
 netlist: install
 	$(CHRSIZE) netlist
 
-# every bench at the three sign-off corners, and 40 mismatch samples of the sampled rows at tt
+# every bench at the three sign-off corners, and 40 mismatch samples of the sampled rows at tt; a binding
+# row that misses fails unless signoff/pending lists it
 sim: install
-	$(CHRSIZE) sim lna --corners mos_tt,mos_ss,mos_ff --mc 40 --seed 11
+	$(CHRSIZE) sim lna --corners mos_tt,mos_ss,mos_ff --mc 40 --seed 11 --pending signoff/pending
+
+# the schematic netlist with pre_layout=0 on every MOS and no wiring, the form in which signoff's extraction
+# writes the devices before it adds the drawn wiring; LNA datasheet gives its figures as a bound
+BOUND := build/netlist/lna_bound.spice
+sim-bound: netlist
+	sed -E 's/^(X\S+( \S+){4} sg13_lv_[np]mos .*)$$/\1 pre_layout=0/' build/netlist/lna.spice > $(BOUND)
+	grep -q 'pre_layout=0' $(BOUND)
+	$(CHRSIZE) sim lna --netlist $(BOUND) --benches ac,sp,noise --corners mos_tt,mos_ss,mos_ff \
+	  --out build/sim_bound --pending signoff/pending
 
 # each recorded attempt of the topology study as name:topology, exported from a copy of its topology's
-# schematic and run with the rows' benches at the three corners and 30 mismatch samples at tt
+# schematic and run with the rows' benches at the three corners and 30 mismatch samples at tt; an attempt
+# that misses a row still gets its table, and only an error stops the loop
 STUDY ?= boosted_plan:boosted boosted_searched:boosted boosted_robust:boosted complementary:complementary
 study: install
 	for pair in $(STUDY); do \
@@ -56,10 +69,11 @@ study: install
 	  $(CHRSIZE) netlist --sizes design/study/$${name}_sizes.toml --schematic $$folder/lna.sch --out $$folder \
 	    --topology $$topology && \
 	  $(CHRSIZE) sim lna --netlist $$folder/lna.spice --benches ac,sp,noise --corners mos_tt,mos_ss,mos_ff \
-	    --mc 30 --seed 1 --out $$folder/sim || exit 1; \
+	    --mc 30 --seed 1 --out $$folder/sim; \
+	  status=$$?; [ $$status -le 1 ] || exit 1; \
 	done
 
-layout:
+layout: install
 	$(CHRSIZE) layout $(PRIMS)
 
 check-layout: layout

@@ -3,9 +3,21 @@ import sys
 
 from chrsize import pdk
 
-LATER = {
-    "diag": "chrsize diag is not built yet",
-}
+PENDING = "signoff/pending"
+
+
+class Formatter(argparse.HelpFormatter):
+    # each option's default follows its help, where it has one
+    def _get_help_string(self, action):
+        text = action.help or ""
+        shown = action.default is not None and action.default is not False and action.default != argparse.SUPPRESS
+        if shown and action.option_strings:
+            text += " (default: %(default)s)"
+        return text
+
+
+def not_built(verb, row):
+    raise pdk.KitError(f"{verb} is not built yet, and stands as the row {row} of {PENDING}")
 
 
 def layout(args):
@@ -18,7 +30,7 @@ def layout(args):
     names = sorted(cells.CELLS) if args.names == ["prims"] else args.names
     for name in names:
         if name == "lna":
-            raise pdk.KitError("the lna layout is not drawn yet")
+            not_built("the lna layout", "chrsize:layout:lna")
         print(f"layout {name}: {cells.write(name, args.out)}")
     return 0
 
@@ -48,9 +60,11 @@ def exporting(args):
 
 
 def parser():
-    result = argparse.ArgumentParser(prog="chrsize", description="Sizes, simulates, lays out and diagnoses the LNA.")
+    result = argparse.ArgumentParser(prog="chrsize", description="Sizes, simulates, lays out and diagnoses the LNA.",
+                                     formatter_class=Formatter)
     result.add_argument("--kit", default=pdk.KIT, help="process kit under PDK_ROOT")
-    verbs = result.add_subparsers(dest="verb", required=True)
+    verbs = result.add_subparsers(dest="verb", required=True, parser_class=lambda **keywords: argparse.ArgumentParser(
+        formatter_class=Formatter, **keywords))
     drawing = verbs.add_parser("layout", help="draw cells, or 'check GDS...' for the guard-ring check")
     drawing.add_argument("names", nargs="+", help="cell names, 'prims' for every test cell, or check GDS...")
     drawing.add_argument("--out", default="build/gds", help="folder for the GDS files")
@@ -91,16 +105,13 @@ def parser():
     simulator.add_argument("--bench-folder", default="benches", help="folder of the bench decks")
     simulator.add_argument("--jobs", type=int, help="worker count, the cores this process may run on unless given")
     simulator.add_argument("--out", default="build/sim", help="folder for the tables, plots and run folders")
+    simulator.add_argument("--pending", help=f"pending list, such as {PENDING}, whose rows let a miss of theirs pass")
     simulator.set_defaults(run=simulating)
-    for verb, text in LATER.items():
-        later = verbs.add_parser(verb, help=text)
-        later.add_argument("rest", nargs=argparse.REMAINDER)
-        later.set_defaults(run=lambda args, text=text: fail(text))
+    diagnosis = verbs.add_parser("diag", help="name the part of the block that has shifted (not built yet)")
+    diagnosis.add_argument("block", choices=("lna",), help="the block to diagnose")
+    diagnosis.add_argument("--freq", default="5200,5775", help="comma-separated test frequencies in MHz")
+    diagnosis.set_defaults(run=lambda args: not_built("chrsize diag", "chrsize:diag"))
     return result
-
-
-def fail(text):
-    raise pdk.KitError(text)
 
 
 def main(argv=None):
@@ -108,6 +119,9 @@ def main(argv=None):
     try:
         pdk.kit_root(args.kit)
         return args.run(args)
+    except KeyboardInterrupt:
+        print("chrsize: interrupted", file=sys.stderr)
+        return 130
     except (pdk.KitError, KeyError, ValueError, NotImplementedError, OSError) as error:
         message = error.args[0] if isinstance(error, KeyError) and error.args else error
         print(f"chrsize: {message}", file=sys.stderr)

@@ -314,17 +314,12 @@ def build(runs, lengths, finger_width=5.0, rf=False, pre_layout=1, folder="build
         return path, time.perf_counter() - start
 
     results = []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+    with ngspice.pool(jobs) as pool:
         futures = [pool.submit(one, *run) for run in runs]
-        try:
-            for count, future in enumerate(concurrent.futures.as_completed(futures), 1):
-                path, seconds = future.result()
-                results.append((path, seconds))
-                print(f"lut {count}/{len(runs)} {path.stem}: {seconds:.1f} s, {path}", flush=True)
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+        for count, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            path, seconds = future.result()
+            results.append((path, seconds))
+            print(f"lut {count}/{len(runs)} {path.stem}: {seconds:.1f} s, {path}", flush=True)
     return results
 
 

@@ -4,10 +4,9 @@ import shlex
 import shutil
 import subprocess
 import tempfile
-import tomllib
 from pathlib import Path
 
-from chrsize import pdk
+from chrsize import config, pdk
 
 CELL = "lna"
 PORTS = ("in", "out", "vdd", "vss")
@@ -31,6 +30,10 @@ KEYS = {
     "cmim": ("w", "l", "m"),
 }
 LENGTHS = ("w", "l")
+SIZES = config.Table({"device": config.Named()})
+DEVICES = {kind: config.Table({"kind": config.STRING, **({"rf": config.BOOLEAN} if kind in ("nmos", "pmos") else {}),
+                               **{key: config.NUMBER for key in keys}})
+           for kind, keys in KEYS.items()}
 COUNTS = {"ng": 1, "m": 1, "b": 0}
 IDEAL = set("RCVIEGLBFH")
 
@@ -111,17 +114,15 @@ class NetlistError(pdk.KitError):
 
 def read_sizes(path):
     path = Path(path)
-    with open(path, "rb") as stream:
-        try:
-            data = tomllib.load(stream)
-        except tomllib.TOMLDecodeError as error:
-            raise ValueError(f"{path}: {error}") from None
-    devices = data.get("device")
-    if not isinstance(devices, dict) or not devices:
+    data = config.check(config.read(path, "sizes file"), SIZES, path)
+    devices = data["device"]
+    if not devices:
         raise ValueError(f"{path}: no [device.NAME] tables")
     sizes = {}
     for name, device in devices.items():
         sizes[name] = check_device(path, name, device)
+        # check_device has judged every key it reads, so what is left to find is a key it does not know
+        config.check(device, DEVICES[device["kind"]], path, ("device", name))
     return sizes
 
 
@@ -139,13 +140,19 @@ def check_device(path, name, device):
         result["rf"] = device["rf"]
     for key in KEYS[kind]:
         value = device.get(key)
+        if key not in device:
+            found = "and has none"
+        elif isinstance(value, (bool, str, list, dict)):
+            found = f"not {config.described(value)}"
+        else:
+            found = f"not {value!r}"
         if key in LENGTHS:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                raise ValueError(f"{where} needs {key} as a positive number of um, not {value!r}")
+                raise ValueError(f"{where} needs {key} as a positive number of um, {found}")
             result[key] = float(value)
         else:
             if isinstance(value, bool) or not isinstance(value, int) or value < COUNTS[key]:
-                raise ValueError(f"{where} needs {key} as a whole number of at least {COUNTS[key]}, not {value!r}")
+                raise ValueError(f"{where} needs {key} as a whole number of at least {COUNTS[key]}, {found}")
             result[key] = value
     return result
 

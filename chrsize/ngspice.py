@@ -1,9 +1,12 @@
+import concurrent.futures
+import contextlib
 import functools
 import math
 import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from chrsize import pdk
@@ -24,9 +27,19 @@ MARKS = (
     re.compile(r"simulation\(s\) aborted"),
     re.compile(r"^\s*meas\b.*\bfailed!"),
 )
+# ngspice prints the time a transient has reached, between carriage returns, even in batch mode
+PROGRESS = re.compile(rf"Reference value\s*:\s*({NUMBER})")
+# ngspice processes of this process, so that an interrupt leaves none running
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
+STOPPING = threading.Event()
 
 
 class SimulationError(pdk.KitError):
+    pass
+
+
+class Interrupted(SimulationError):
     pass
 
 
@@ -58,26 +71,80 @@ def environment():
     return environ
 
 
-def run(folder, deck, outputs=(), name="deck.sp"):
+def run(folder, deck, outputs=(), name="deck.sp", progress=None):
     folder = prepare(folder)
     # an output left by an earlier run must not pass for this one's
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     (folder / name).write_text(deck)
     log = folder / LOG
-    try:
-        with open(log, "w") as stream:
-            result = subprocess.run(
-                ["ngspice", "-b", name], cwd=folder, env=environment(), stdout=stream, stderr=subprocess.STDOUT
-            )
-    except FileNotFoundError:
-        raise SimulationError(f"ngspice not found on PATH (run folder {folder})") from None
+    with open(log, "wb") as stream:
+        status = follow(["ngspice", "-b", name], folder, stream, progress)
     text = log.read_text(errors="replace")
-    check(text, folder, result.returncode)
+    check(text, folder, status)
     for output in outputs:
         if not (folder / output).is_file():
             raise SimulationError(f"ngspice in {folder} wrote no {output} (see {log})")
     return text
+
+
+def follow(command, folder, stream, progress=None):
+    # runs ngspice into the log, and hands each time that a transient reports to progress
+    with RUNNING_LOCK:
+        if STOPPING.is_set():
+            raise Interrupted(f"ngspice was not started in {folder}, because the run is being stopped")
+        try:
+            process = subprocess.Popen(command, cwd=folder, env=environment(), stdin=subprocess.DEVNULL,
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise SimulationError(f"ngspice not found on PATH (run folder {folder})") from None
+        RUNNING.add(process)
+    try:
+        partial = ""
+        while chunk := process.stdout.read1(65536):
+            stream.write(chunk)
+            if progress is None:
+                continue
+            # a report cut at the chunk's end waits for the rest
+            *whole, partial = re.split(r"[\r\n]", partial + chunk.decode(errors="replace"))
+            for segment in whole:
+                if match := PROGRESS.search(segment):
+                    progress(float(match.group(1)))
+        status = process.wait()
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        process.stdout.close()
+        with RUNNING_LOCK:
+            RUNNING.discard(process)
+    if STOPPING.is_set():
+        raise Interrupted(f"ngspice was stopped in {folder}")
+    return status
+
+
+def stop():
+    # kills every running ngspice of this process, and refuses new ones until the pool has closed
+    with RUNNING_LOCK:
+        STOPPING.set()
+        processes = list(RUNNING)
+    for process in processes:
+        process.kill()
+
+
+@contextlib.contextmanager
+def pool(workers):
+    # a thread pool whose running ngspice processes are killed when the caller leaves it with an error
+    # or an interrupt, so that it does not wait minutes for them to end
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as executor:
+        try:
+            yield executor
+        except BaseException:
+            stop()
+            executor.shutdown(wait=True, cancel_futures=True)
+            STOPPING.clear()
+            raise
 
 
 def check(text, folder, status=0):

@@ -1,15 +1,17 @@
 import concurrent.futures
 import csv
+import fnmatch
+import heapq
 import math
+import re
 import shutil
 import statistics
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from chrsize import ngspice, pdk, post
+from chrsize import config, netlist as netlists, ngspice, pdk, post
 
 BENCHES = ("ac", "sp", "noise", "twotone", "trnoise")
 # the sign-off corners as the kit names their MOS sections
@@ -18,6 +20,11 @@ PASSIVES = {None: "typ", "typ": "typ", "wcs": "wcs", "bcs": "bcs"}
 CELL = "lna"
 DUT = "xdut"
 S11_AGREEMENT_DB = 0.2
+# seconds of one run on one thread, from make sim on the schematic (README, Benches); they set the forecast
+EXPECTED_SECONDS = {"ac": 1.3, "sp": 0.4, "noise": 0.5, "twotone": 39.0, "trnoise": 270.0}
+# runs expected to take longer print their progress at each tenth of the simulated time
+PROGRESS_SECONDS = 60.0
+PENDING_KEY = re.compile(r"[\w*.-]+:[\w*.-]+(?::\S+)?")
 
 
 class SimError(pdk.KitError):
@@ -27,30 +34,8 @@ class SimError(pdk.KitError):
 # specification
 
 def load_limits(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SimError(f"limits file {path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SimError(f"limits file {path} does not parse: {error}") from None
-    corners = data.get("corner")
-    rows = data.get("spec")
-    if not corners or not rows:
-        raise SimError(f"limits file {path} has no [[corner]] or no [[spec]]")
-    for corner in corners:
-        for key in ("name", "process", "vdd", "temp"):
-            if key not in corner:
-                raise SimError(f"a corner of {path} lacks {key}")
-        if corner["process"] not in ("tt", "ss", "ff", "sf", "fs"):
-            raise SimError(f"corner {corner['name']} of {path} names process '{corner['process']}'")
-    for row in rows:
-        for key in ("name", "figure"):
-            if key not in row:
-                raise SimError(f"a spec row of {path} lacks {key}")
-        if "min" not in row and "max" not in row:
-            raise SimError(f"spec row {row['name']} of {path} has neither min nor max")
-    return corners, rows
+    # every key and type is checked before any run
+    return config.load_limits(path)
 
 
 def choose_corners(text, corners):
@@ -116,7 +101,10 @@ def run_name(bench, corner, sample=None):
 def simulate(job):
     bench, corner, seed, sample, deck, folder = job
     start = time.perf_counter()
-    text = ngspice.run(folder, deck, name="run.sp")
+    progress = None
+    if EXPECTED_SECONDS.get(bench, 0.0) > PROGRESS_SECONDS:
+        progress = Progress(f"{bench} {corner['name']}", transient_stop(deck), start)
+    text = ngspice.run(folder, deck, name="run.sp", progress=progress)
     values = ngspice.figures(text, source=str(Path(folder) / ngspice.LOG))
     if bench in post.POSTS:
         try:
@@ -129,6 +117,41 @@ def simulate(job):
             values[name] = value
     return {"bench": bench, "corner": corner["name"], "seed": seed, "sample": sample, "folder": str(folder),
             "figures": values, "seconds": time.perf_counter() - start}
+
+
+def transient_stop(deck):
+    # the stop time of the deck's one transient, as 'tran step stop ...' in its control block
+    found = [line.split() for line in deck.splitlines() if line.split()[:1] == ["tran"]]
+    if len(found) != 1 or len(found[0]) < 3:
+        raise SimError(f"a bench that reports progress needs one 'tran step stop' line, not {len(found)}")
+    try:
+        stop = netlists.spice_number(found[0][2])
+    except ValueError:
+        raise SimError(f"the transient's stop time '{found[0][2]}' does not parse") from None
+    if not stop > 0:
+        raise SimError(f"the transient's stop time '{found[0][2]}' is not positive")
+    return stop
+
+
+class Progress:
+    def __init__(self, label, stop, start):
+        self.label, self.stop, self.start = label, stop, start
+        self.tenths = 0
+
+    def __call__(self, reached):
+        tenths = min(10, int(reached / self.stop * 10 + 1e-9))
+        if tenths > self.tenths and tenths < 10:
+            self.tenths = tenths
+            print(f"sim {self.label}: {tenths * 10} % of {self.stop * 1e9:g} ns simulated "
+                  f"after {time.perf_counter() - self.start:.0f} s", flush=True)
+
+
+def forecast(jobs, workers):
+    # the pool hands the jobs out in order, each to the first worker that is free
+    free = [0.0] * workers
+    for job in jobs:
+        heapq.heappush(free, heapq.heappop(free) + EXPECTED_SECONDS.get(job[0], 0.0))
+    return max(free)
 
 
 def plan_runs(benches, corners, samples, seed, netlist, decks, folder, mismatch_benches):
@@ -148,18 +171,13 @@ def plan_runs(benches, corners, samples, seed, netlist, decks, folder, mismatch_
 
 def execute(jobs, workers):
     results = []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+    with ngspice.pool(workers) as pool:
         futures = [pool.submit(simulate, job) for job in jobs]
-        try:
-            for count, future in enumerate(concurrent.futures.as_completed(futures), 1):
-                result = future.result()
-                results.append(result)
-                where = result["corner"] + (f" seed {result['sample']}" if result["sample"] is not None else "")
-                print(f"sim {count}/{len(jobs)} {result['bench']} {where}: {result['seconds']:.1f} s", flush=True)
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+        for count, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            result = future.result()
+            results.append(result)
+            where = result["corner"] + (f" seed {result['sample']}" if result["sample"] is not None else "")
+            print(f"sim {count}/{len(jobs)} {result['bench']} {where}: {result['seconds']:.1f} s", flush=True)
     order = {(job[0], job[1]["name"], job[3]): i for i, job in enumerate(jobs)}
     return sorted(results, key=lambda result: order[(result["bench"], result["corner"], result["sample"])])
 
@@ -207,7 +225,7 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def judge(rows, corners, results):
+def judge(rows, corners, results, pending=()):
     lines = []
     for row in rows:
         bench = row["figure"].partition(".")[0]
@@ -220,14 +238,12 @@ def judge(rows, corners, results):
             lines.append({"row": row, "values": {}, "worst": None, "status": "not simulated"})
             continue
         label, value = worst(row, nominal)
-        status = "miss" if misses(row, value) else "pass"
-        if row.get("stretch"):
-            status = "stretch " + status
-        lines.append({"row": row, "values": dict(nominal), "worst": (label, value), "status": status})
+        lines.append({"row": row, "values": dict(nominal), "worst": (label, value),
+                      "status": status(row, misses(row, value), pending)})
     return lines
 
 
-def spread(row, results):
+def spread(row, results, pending=()):
     bench = row["figure"].partition(".")[0]
     values = [(result["sample"], figure_of(result, row["figure"])) for result in results
               if result["sample"] is not None and result["bench"] == bench]
@@ -235,9 +251,53 @@ def spread(row, results):
         return None
     numbers = [value for _, value in values]
     seed, value = worst(row, values)
+    count = sum(misses(row, number) for number in numbers)
     return {"row": row, "count": len(values), "mean": statistics.fmean(numbers),
             "sigma": statistics.stdev(numbers) if len(numbers) > 1 else 0.0,
-            "worst": value, "seed": seed, "misses": sum(misses(row, number) for number in numbers)}
+            "worst": value, "seed": seed, "misses": count, "status": status(row, count > 0, pending)}
+
+
+def status(row, missed, pending=()):
+    # a miss of a binding row passes only where signoff/pending lists its item
+    if row.get("stretch"):
+        return "stretch miss" if missed else "stretch pass"
+    if not missed:
+        return "pass"
+    return "pending" if pending_key(pending, row["name"]) else "miss"
+
+
+def read_pending(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"pending list {path} not found")
+    keys = {}
+    for count, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split(None, 1)
+        if len(fields) < 2 or not PENDING_KEY.fullmatch(fields[0]):
+            raise SimError(f"{path} line {count} is not a key and a reason: {line.strip()}")
+        if fields[0] in keys:
+            raise SimError(f"{path} line {count} names {fields[0]} twice")
+        keys[fields[0]] = fields[1].strip()
+    return list(keys)
+
+
+def pending_key(keys, row_name, cell=CELL):
+    # NAME:spec covers every row, NAME:spec:ROW one row, and ROW/FORM one row in one form
+    for key in keys:
+        name, check, item = (key.split(":", 2) + ["*"])[:3]
+        if check == "spec" and fnmatch.fnmatchcase(cell, name) \
+                and fnmatch.fnmatchcase(row_name, item.partition("/")[0]):
+            return key
+    return None
+
+
+def verdict(lines, spreads):
+    # the binding rows that miss where signoff/pending does not list them, at a corner or in the samples
+    failed = [line["row"]["name"] for line in lines if line["status"] == "miss"]
+    failed += [f"{item['row']['name']} (samples)" for item in spreads if item["status"] == "miss"]
+    return failed
 
 
 def check_s11(results):
@@ -357,9 +417,10 @@ def report(lines, spreads, agreements, checks, noise_rows, corners, samples, see
     text += markdown(["row", "figure", "limit"] + names + ["status"], rows) + [""]
     if spreads:
         text += ["## Mismatch", ""]
-        text += markdown(["row", "samples", "mean", "sigma", "worst", "seed of worst", "samples that miss"],
+        text += markdown(["row", "samples", "mean", "sigma", "worst", "seed of worst", "samples that miss", "status"],
                          [[s["row"]["name"], str(s["count"]), number(s["mean"]), number(s["sigma"], 3),
-                           number(s["worst"]), str(s["seed"]), str(s["misses"])] for s in spreads]) + [""]
+                           number(s["worst"]), str(s["seed"]), str(s["misses"]), s["status"]] for s in spreads])
+        text += [""]
     if agreements:
         text += ["## S11 at 5.8 GHz, sp against ac", ""]
         text += markdown(["corner", "sp (dB)", "ac (dB)", "difference (dB)"],
@@ -459,15 +520,24 @@ def main(args):
     # mismatch runs the benches of the rows that the specification judges on samples
     sampled = {row["figure"].partition(".")[0] for row in rows if row.get("samples")}
     mismatch_benches = [bench for bench in benches if bench in sampled]
+    pending = read_pending(args.pending) if args.pending else []
     out = Path(args.out)
     work = out.with_name(out.name + ".partial")
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     ngspice.version()
     planned = plan_runs(benches, corners, args.mc, args.seed, netlist, decks, work / "runs", mismatch_benches)
-    results = execute(planned, jobs)
-    lines = judge(rows, corners, results)
-    spreads = [item for item in (spread(row, results) for row in rows if row.get("samples")) if item]
+    expected = forecast(planned, jobs)
+    print(f"sim: {len(planned)} runs on {jobs} workers, expected to take about "
+          + (f"{expected:.0f} s" if expected < 90 else f"{expected / 60:.0f} min"), flush=True)
+    try:
+        results = execute(planned, jobs)
+    except KeyboardInterrupt:
+        # the runs of a stopped simulation are no result, and the previous result stays
+        shutil.rmtree(work, ignore_errors=True)
+        raise
+    lines = judge(rows, corners, results, pending)
+    spreads = [item for item in (spread(row, results, pending) for row in rows if row.get("samples")) if item]
     agreements = check_s11(results)
     noise_rows = {}
     for result in results:
@@ -484,4 +554,13 @@ def main(args):
     shutil.rmtree(out, ignore_errors=True)
     work.rename(out)
     print(text.replace(str(work), str(out)))
+    failed = verdict(lines, spreads)
+    if failed:
+        listed = f", which {args.pending} does not list" if args.pending else ""
+        print(f"sim: {', '.join(failed)} missed{listed}")
+        return 1
+    excused = sorted({line["row"]["name"] for line in lines if line["status"] == "pending"}
+                     | {item["row"]["name"] for item in spreads if item["status"] == "pending"})
+    print("sim: every binding row simulated here is met" +
+          (f", but for {', '.join(excused)}, listed in {args.pending}" if excused else ""))
     return 0

@@ -1,45 +1,52 @@
 import math
 import tempfile
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from chrsize import lut, ngspice, passives, pdk, post
+from chrsize import config, lut, ngspice, passives, pdk, post
 from chrsize.post import BOLTZMANN, KELVIN, REFERENCE_TEMP, noise_figure_db
 
 TOPOLOGY = "gm_boosted"
 KINDS = ("nmos", "pmos")
 LIMIT_KEYS = ("gain_db", "nf_db", "s11_db", "f3db_ghz", "idd_ma")
-REQUIRED = {
-    "block": ("name", "topology"),
-    "conditions": ("vdd", "source", "load", "frequency", "band"),
-    "limits": LIMIT_KEYS,
-    "sizing": ("finger_width", "headroom", "input_window", "reserve", "conductance"),
-    "sizing.M6": ("l", "gm_id", "current", "gain"),
-    "sizing.R6": ("width",),
-    "sizing.C6": ("farads",),
-    "sizing.M8": ("l", "gm_id", "current"),
-    "sizing.C8": ("farads",),
-    "sizing.M1": ("l", "gm_id", "current"),
-    "sizing.RB": ("width",),
-    "sizing.R1": ("cancellation", "width"),
-    "sizing.C1": ("farads",),
-    "sizing.M2": ("l", "gm_id", "current", "vds"),
-    "sizing.Cc": ("farads",),
-    "sizing.M3": ("l", "gm_id"),
-    "sizing.C3": ("farads",),
-    "sizing.Cz": ("farads",),
-    "sizing.M4": ("l", "gm_id"),
-    "sizing.Rf": ("ohms", "width"),
-    "sizing.RL4": ("ohms", "width"),
-    "sizing.M7": ("l", "gm_id", "current"),
-    "sizing.bias": ("reference_current", "reference_ratio", "reference_l", "reference_gm_id",
-                    "pmos_l", "pmos_gm_id", "gate_resistor", "filter_resistor", "bypass", "resistor_width",
-                    "replica_fingers"),
-}
-CORNER_KEYS = ("mos", "passives", "vdd", "temp")
 SIGNOFF_CORNERS = ("tt", "slow_hot", "fast_cold")
+CORNER = config.Table({"mos": config.STRING, "passives": config.STRING, "vdd": config.NUMBER, "temp": config.NUMBER})
+SPEC = config.Table({
+    "block": config.Table({"name": config.STRING, "topology": config.STRING}),
+    "conditions": config.Table({"vdd": config.NUMBER, "source": config.NUMBER, "load": config.NUMBER,
+                                "frequency": config.NUMBER, "band": config.Array(config.NUMBER, 2)}),
+    "limits": config.numbers(*LIMIT_KEYS),
+    "corners": config.Table({name: CORNER for name in SIGNOFF_CORNERS}),
+    "sizing": config.Table({
+        "finger_width": config.numbers(*KINDS),
+        "headroom": config.NUMBER,
+        "input_window": config.Array(config.NUMBER, 2),
+        "conductance": config.NUMBER,
+        "reserve": config.NUMBER,
+        "M6": config.numbers("l", "gm_id", "current", "gain"),
+        "R6": config.numbers("width"),
+        "C6": config.numbers("farads"),
+        "M8": config.numbers("l", "gm_id", "current"),
+        "C8": config.numbers("farads"),
+        "M1": config.numbers("l", "gm_id", "current"),
+        "RB": config.numbers("width"),
+        "R1": config.numbers("cancellation", "width"),
+        "C1": config.numbers("farads"),
+        "M2": config.numbers("l", "gm_id", "current", "vds"),
+        "Cc": config.numbers("farads"),
+        "M3": config.numbers("l", "gm_id"),
+        "C3": config.numbers("farads"),
+        "Cz": config.numbers("farads"),
+        "M4": config.numbers("l", "gm_id"),
+        "Rf": config.numbers("ohms", "width"),
+        "RL4": config.numbers("ohms", "width"),
+        "M7": config.numbers("l", "gm_id", "current"),
+        "bias": config.numbers("reference_current", "reference_ratio", "reference_l", "reference_gm_id", "pmos_l",
+                               "pmos_gm_id", "gate_resistor", "filter_resistor", "bypass", "resistor_width",
+                               "replica_fingers"),
+    }),
+})
 SIGNAL_DEVICES = ("M6", "M8", "M1", "M2", "M3", "M4", "M7")
 # the start-up pull-up is the narrowest, longest pmos that the tables hold, so that MS2, a copy of
 # the reference, holds st low once the reference runs
@@ -65,6 +72,7 @@ INPUT_FEEDS = ("RG6", "RG8")
 TERMINALS = ("d", "g", "s", "b")
 NOISE_TERMINALS = ("d", "g")
 NOISE_RAW = "noise.raw"
+LUT_FOLDER = "build/lut"
 # the second frequency of the capacitance run, below the spot frequency by this factor
 LOSS_DIVIDER = 100.0
 
@@ -206,28 +214,10 @@ def capacitance_matrix(cgs, cgd, cgb, cdb, csb):
 
 def load_spec(path):
     path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"specification not found: {path}")
     try:
-        spec = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML: {error}") from error
-    for section, keys in REQUIRED.items():
-        table = spec
-        for part in section.split("."):
-            table = table.get(part) if isinstance(table, dict) else None
-        if not isinstance(table, dict):
-            raise SizingError(f"{path}: section [{section}] is missing")
-        for key in keys:
-            if key not in table:
-                raise SizingError(f"{path}: [{section}] has no '{key}'")
-    corners = spec.get("corners", {})
-    for name in SIGNOFF_CORNERS:
-        if name not in corners:
-            raise SizingError(f"{path}: corner [corners.{name}] is missing")
-        for key in CORNER_KEYS:
-            if key not in corners[name]:
-                raise SizingError(f"{path}: [corners.{name}] has no '{key}'")
+        spec = config.check(config.read(path, "specification"), SPEC, path)
+    except config.ConfigError as error:
+        raise SizingError(str(error)) from None
     if spec["block"]["topology"] != TOPOLOGY:
         raise SizingError(f"{path}: topology '{spec['block']['topology']}' has no relations in chrsize size")
     fingers = spec["sizing"]["finger_width"]
@@ -275,11 +265,16 @@ class Tables:
         device = f"sg13_lv_{kind}"
         key = (device, settings["mos"], settings["temp"], rf)
         if key not in self.loaded:
-            make = lut_command(self.spec, kind, corner, rf, self.folder)
+            # make lut sweeps every table of the sizing into build/lut; another folder needs the command itself
+            make = "make lut"
+            if Path(self.folder).resolve() != Path(LUT_FOLDER).resolve():
+                make += f", or for {self.folder} {lut_command(self.spec, kind, corner, rf, self.folder)}"
+            path = Path(self.folder) / lut.table_name(device, settings["mos"], settings["temp"], rf)
             try:
                 table = lut.load(device, corner=settings["mos"], temp=settings["temp"], rf=rf, folder=self.folder)
             except lut.LutError as error:
-                raise SizingError(f"{error}; the sizing needs {make}") from None
+                reason = "does not exist" if not path.is_file() else f"is not usable ({error})"
+                raise SizingError(f"the sizing needs the table {path}, which {reason}: run {make}") from None
             finger = float(table.metadata["finger_width"])
             wanted = self.spec["sizing"]["finger_width"][kind]
             if abs(finger - wanted) > 1e-9:

@@ -5,8 +5,9 @@ LNA datasheet
 The LNA is an inductorless wideband noise-cancelling amplifier on IHP SG13G2
 for 2 to 5.8 GHz, a gm-boosted common-gate stage with a complementary booster
 chosen by the topology study (LNA design, Topology study). It is not
-laid out yet, so every figure here is of the schematic netlist. None of them is
-signed off, and the rows that miss stand in signoff/pending.
+laid out yet, so every figure here is of the schematic netlist, in the
+schematic form unless a section says otherwise. None of them is signed off,
+and the rows that miss stand in signoff/pending.
 
 Ports
 =====
@@ -132,6 +133,50 @@ transfer of the source resistor's noise to out, against that resistor's own
 it at tt, 0.11 dB below at slow_hot and 0.17 dB below at fast_cold, each over
 1008 independent estimates. trnoise does not repeat from run to run, and these
 differences move by about 0.14 dB, one standard deviation, between runs.
+
+Devices without the pre-layout estimate
+=======================================
+
+The schematic writes every MOS with pre_layout=1, the kit's estimate of the
+contact and fringe capacitance of a device before layout. signoff's extraction
+writes every MOS with pre_layout=0 and adds the capacitance of the drawn wiring
+in its place, so the figures that bind lie on the other side of the schematic
+form. ``make sim-bound`` writes the schematic netlist with pre_layout=0 on
+every MOS and no wiring into build/netlist/lna_bound.spice, and runs the ac, sp
+and noise benches on it at the three corners. The extraction starts from this
+form and adds the drawn wiring, so the extracted block reads more NF and less
+gain and edge than the column below, and comes nearer to it the less wiring the
+layout adds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, pre_layout=0 without wiring
+     - tt
+     - slow_hot
+     - fast_cold
+   * - gain at 5.2 GHz (dB)
+     - 19.63
+     - 18.37
+     - 19.94
+   * - NF at 5.2 GHz (dB)
+     - 4.10
+     - 4.83
+     - 3.39
+   * - largest S11 from 2 to 5.8 GHz (dB)
+     - -16.46
+     - -16.98
+     - -15.36
+   * - -3 dB edge (GHz)
+     - 7.89
+     - 6.98
+     - 8.84
+   * - supply current (mA)
+     - 10.89
+     - 10.08
+     - 11.54
+
+Even in this form NF misses at slow_hot, by 0.33 dB.
 
 Layout allowance
 ================

@@ -83,9 +83,15 @@ PMOS source M7 carries the rest of M4's current.
      - sg13_lv_pmos, RF units
      - current source into out
 
-Every signal-path MOS is written as m units of two fingers with rfmode=1 and
-pre_layout=1, the form that a layout of small tied units gives after
-extraction. Every coupling capacitor is a cap_cmim whose bottom plate belongs
+Every signal-path MOS is written as m units of two fingers with rfmode=1,
+the form that signoff's extraction gives a layout of small tied units. The
+schematic keeps pre_layout=1, the kit's estimate of contact and fringe
+capacitance before layout, while the extraction writes pre_layout=0 and adds
+the drawn wiring. The schematic form therefore reads more NF and less gain
+than the same devices with pre_layout=0 and no wiring, by 0.6 to 0.8 dB and
+2.5 to 2.7 dB over the three corners (LNA datasheet, Devices without the
+pre-layout estimate), and the extracted figures lie beyond that bound by what
+the wiring adds. Every coupling capacitor is a cap_cmim whose bottom plate belongs
 on the gate side.
 
 Bias

@@ -597,3 +597,103 @@ the netlist that ``make netlist`` exports. No limit was eased.
        about 15,600 um2.
      - The study's area estimate of attempt 6 is 34,400 um2 against the
        40,000 um2 row. ``lna:spec:area``
+
+Review of a fresh clone
+=======================
+
+A review of main at c5afbc5 tried the project as a new user would, on a fresh
+clone with an empty HOME, and read signoff/pending against the report that
+signoff leaves. Its findings changed the tool and the documents, not the
+circuit. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test, run or pending row
+   * - W1
+     - ``make lna`` as the first command on a fresh clone ran every
+       simulation and then stopped because Matplotlib was missing. The
+       Makefile chose its Python when make read it, before build/venv
+       existed, so the first run took the system's python3. CI ran
+       ``make install`` first and did not see it.
+     - serious
+     - The Makefile always runs build/venv's Python, and every target that
+       runs it depends on ``make install``. .ci/run runs ``make lna`` and
+       then ``make test``, with no ``make install`` before them.
+     - .ci/run on a clean clone with an empty HOME.
+   * - W2
+     - The stand-in for the sampled rows at slow_hot and fast_cold could not
+       fail. signoff judges gain and NF on the 30 samples at tt alone, and
+       ``chrsize sim`` exited 0 whatever missed.
+     - serious
+     - ``chrsize sim`` exits 1 on a miss of a binding row at any corner or
+       sample, unless the pending list that ``--pending`` names has a row
+       for it. ``make sim`` passes signoff/pending.
+     - tests/test_sim.py, with a case whose gain misses at slow_hot alone by
+       0.01 dB, the same case with its row listed, the worse of two corners
+       in both orders, a sample that misses, a missing figure and a garbled
+       or missing pending list. ``chrsize:spec:sampled_corners``
+   * - W3
+     - A string where a number belongs ended in a traceback, in the
+       specification after 25 s of sizing and in the limits only after every
+       simulation.
+     - minor
+     - The specification, the limits and the sizes file are checked on load,
+       before any simulation. A wrong type, a missing key or an unknown key
+       gives one line naming the file and the key, and exit 2.
+     - tests/test_config.py, for each file a string for a number, a
+       missing key, an unknown key and a file that is not TOML.
+   * - W4
+     - An interrupt of ``chrsize size lna`` printed a traceback of 40 to 50
+       lines.
+     - minor
+     - An interrupt of any verb prints one line and exits 130. chrsize kills
+       the ngspice processes it started, and ``chrsize sim`` keeps the
+       previous result whole.
+     - tests/test_sim.py interrupts ``chrsize sim`` during its trnoise runs
+       and finds no ngspice process, no OUT.partial and the previous table.
+   * - W5
+     - The study's search ran ngspice without chrsize's check and turned a
+       failed run into an infinite cost without a message. It computed the
+       edge and NF again in its own deck.
+     - minor
+     - The search runs each deck through chrsize's ngspice run and takes the
+       edge and NF from the benches' post script functions. A failed run or a
+       missing figure stops it with the message and the run folder.
+     - tests/test_study.py, with a deck that names a missing model, a
+       subcircuit without its end, garbled and missing figures, and the
+       search deck against the benches at tt.
+   * - W6
+     - The documents called the schematic form the form that extraction
+       gives. The extraction writes pre_layout=0 and adds the wiring, and on
+       the committed sizes pre_layout=0 without wiring reads less NF and
+       more gain than the schematic form at every corner.
+     - minor
+     - LNA design and the README state both forms, and LNA datasheet gives
+       the figures of pre_layout=0 without wiring as a bound.
+     - ``make sim-bound`` (LNA datasheet, Devices without the pre-layout
+       estimate).
+   * - W7
+     - 30 mismatch samples from seed 2027 at slow_hot and fast_cold, drawn
+       outside CI, read a least gain of 15.17 dB and an edge of 5.800 GHz,
+       on the limit, at slow_hot (seed 2041), and a largest current of
+       11.93 mA at fast_cold.
+     - serious
+     - Mismatch runs at slow_hot and fast_cold, once they exist.
+     - ``chrsize:sim:corner_mismatch``
+   * - W8
+     - ``chrsize diag lna`` took any argument and said only that it was not
+       built, the help showed no defaults, ``chrsize sim`` was silent for
+       about 4 minutes of trnoise runs, and the sizing's hint for a missing
+       table named a command that made a 5 um table, which the sizing then
+       refused.
+     - minor
+     - The help shows every default, a verb that is not built names its
+       pending row, the hint names ``make lut``, and ``chrsize sim`` prints
+       its expected run time and the progress of each trnoise run.
+     - tests/test_pdk.py, tests/test_size_lna.py and tests/test_sim.py.

@@ -2,11 +2,10 @@ import argparse
 import json
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from chrsize import passives  # noqa: E402
+from chrsize import netlist, passives  # noqa: E402
 
 # the study's starting point: the plan's gm-boosted sizes with a real bias (attempt 2)
 PLAN = dict(finger=3.14, m6=25, m1=2, m2=12, m3=2, m4=19, m7=18, finger7=1.31, l7=0.14,
@@ -169,8 +168,7 @@ def main(argv=None):
     parser.add_argument("--subcircuit", help="subcircuit file to write")
     args = parser.parse_args(argv)
     if args.values.endswith(".toml"):
-        with open(args.values, "rb") as stream:
-            table = tomllib.load(stream)["device"]
+        table = netlist.read_sizes(args.values)
         print(f"estimated area {area((device['kind'], device) for device in table.values()):.0f} um2")
         return 0
     values = load(args.values)

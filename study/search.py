@@ -4,7 +4,6 @@ import math
 import random
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import candidates  # noqa: E402
-from chrsize import ngspice  # noqa: E402
+from chrsize import ngspice, pdk, post  # noqa: E402
 
 # mos, passives, vdd and temperature
 CORNERS = {
@@ -37,9 +36,10 @@ BOOSTER = dict(m8=(1, 30), finger8=(1, 5), l8=(0.13, 0.2), C8=(0.5e-12, 6e-12), 
 COUNTS = {"m1", "m2", "m3", "m4", "m6", "m7", "m8"}
 # the start-up devices sit in triode by design
 STARTUP = {"MS1", "MS2", "MS3"}
-FIGURES = {"idd": r"^idd_ma\s*=\s*(\S+)", "gain": r"^gain_db\s*=\s*(\S+)", "s11": r"^s11_db\s*=\s*(\S+)",
-           "edge": r"^f3db_ghz\s*=\s*(\S+)", "nf": r"^nf_db\s*=\s*(\S+)"}
-BOLTZMANN = 1.380649e-23
+# the figures that ngspice prints, and the sweeps it writes for chrsize.post to read
+FIGURES = {"idd": "idd_ma", "gain": "gain_db", "s11": "s11_db"}
+OUTPUTS = ("ac.data", "noise.raw")
+RSOURCE = 50.0
 
 
 # layout allowance: cap_cmim has no plate-to-substrate capacitance in the kit's model, so 9 fF a pF is put
@@ -92,7 +92,7 @@ xdut in out vdd 0 lna
 {extra}
 vsupply vdd 0 {vdd}
 vsource source 0 dc 0 ac 1
-rsource source block 50
+rsource source block {RSOURCE:g}
 cblock block in 10n
 cload out 0 200f
 .options reltol=1e-4
@@ -102,72 +102,74 @@ op
 let idd_ma = -i(vsupply) * 1e3
 print idd_ma
 {headroom}
-* a 50 MHz grid that holds 2, 5.2 and 5.8 GHz
-ac lin 300 0.05e9 15e9
+* a 50 MHz grid that holds 2, 5.2 and 5.8 GHz, up to the benches' 40 GHz
+ac lin 800 0.05e9 40e9
 let gain = db(v(out) / v(in))
 let s11 = db(2 * v(in) / v(source) - 1)
 meas ac gain_db find gain at=5.2e9
 meas ac s11_db max s11 from=2e9 to=5.8e9
-let peak = vecmax(gain)
-let count = length(gain)
-let index = 0
-let top = 0
-while index < count
-  if gain[index] >= peak
-    let top = index
-  end
-  let index = index + 1
-end
-let index = top
-let edge = frequency[count - 1]
-while index < count - 1
-  if gain[index + 1] <= peak - 3
-    let edge = frequency[index] + (frequency[index + 1] - frequency[index]) * (peak - 3 - gain[index]) / (gain[index + 1] - gain[index])
-    break
-  end
-  let index = index + 1
-end
-let f3db_ghz = real(edge) / 1e9
-print f3db_ghz
+set wr_singlescale
+set wr_vecnames
+wrdata ac.data gain
 noise v(out) vsource lin 1 5.2e9 5.2e9
 setplot noise1
-let nf_db = 10 * log10(1 + (inoise_spectrum^2 - 4 * {BOLTZMANN} * {temp + 273.15} * 50) / (4 * {BOLTZMANN} * 290 * 50))
-print nf_db
+set filetype=ascii
+write noise.raw inoise_spectrum
 .endc
 .end
 """
 
 
 def simulate(values, corner):
-    folder = ngspice.prepare(tempfile.mkdtemp(prefix="study."))
+    # a failed run keeps its folder for reading, and its message names it
+    folder = Path(tempfile.mkdtemp(prefix="study."))
     try:
-        Path(folder, "deck.sp").write_text(deck(values, corner))
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                             env=ngspice.environment())
-        return read(run.stdout + run.stderr, values)
-    finally:
-        shutil.rmtree(folder)
+        text = ngspice.run(folder, deck(values, corner), outputs=OUTPUTS, name="deck.sp")
+    except ngspice.SimulationError as error:
+        raise type(error)(f"the study's {corner} run failed: {error}") from None
+    try:
+        result = read(text, values, source=str(folder / ngspice.LOG))
+        result.update(sweeps(folder))
+    except ngspice.SimulationError as error:
+        raise type(error)(f"the study's {corner} run in {folder} gave no figures: {error}") from None
+    shutil.rmtree(folder)
+    return result
 
 
-def read(text, values):
-    result = {}
-    for key, pattern in FIGURES.items():
-        match = re.search(pattern, text, re.M)
-        try:
-            result[key] = float(match.group(1)) if match else None
-        except ValueError:
-            result[key] = None
+def read(text, values, source="ngspice output"):
+    printed = ngspice.figures(text, FIGURES.values(), source=source)
+    result = {key: printed[name] for key, name in FIGURES.items()}
     headroom = {}
     for name, kind in transistors(values):
         if name in STARTUP:
             continue
-        base = re.escape(f"@n.xdut.x{name.lower()}.nsg13_lv_{kind}")
-        found = [re.search(base + rf"\[{key}\] = (\S+)", text) for key in ("vds", "vdss")]
-        if all(found):
-            headroom[name] = abs(float(found[0].group(1))) - abs(float(found[1].group(1)))
+        base = f"@n.xdut.x{name.lower()}.nsg13_lv_{kind}"
+        missing = [key for key in ("vds", "vdss") if f"{base}[{key}]" not in printed]
+        if missing:
+            raise ngspice.SimulationError(f"{source} lacks {' and '.join(missing)} of {name}")
+        headroom[name] = abs(printed[f"{base}[vds]"]) - abs(printed[f"{base}[vdss]"])
+    if not headroom:
+        raise ngspice.SimulationError("the candidate has no transistor whose headroom could be judged")
     result["headroom"] = headroom
-    result["complete"] = all(result[key] is not None for key in FIGURES) and bool(headroom)
     return result
+
+
+def sweeps(folder):
+    # the edge and NF as the ac and noise benches' post scripts take them
+    folder = Path(folder)
+    table = post.read_table(folder / "ac.data")
+    for name in ("frequency", "gain"):
+        if name not in table:
+            raise post.BenchError(f"{folder / 'ac.data'} has no column {name}")
+    names, data = post.read_raw(folder / "noise.raw")
+    for name in ("frequency", "inoise_spectrum"):
+        if name not in names:
+            raise post.BenchError(f"{folder / 'noise.raw'} lacks {name}")
+    density = post.at(data[:, names.index("frequency")], data[:, names.index("inoise_spectrum")], post.SPOT,
+                      "the noise sweep")
+    kelvin = post.run_temperature(folder) + post.KELVIN
+    return {"edge": post.edge(table["frequency"], table["gain"]) / post.GIGA,
+            "nf": post.noise_figure_db(density ** 2, kelvin, RSOURCE)}
 
 
 def evaluate(values, corners=SIGNOFF, pool=None):
@@ -185,8 +187,6 @@ def cost(results):
     penalty = 0.0
     noise = []
     for result in results.values():
-        if not result["complete"]:
-            return math.inf
         penalty += 2 * max(0, TARGETS["gain"] - result["gain"]) + 2 * max(0, result["s11"] - TARGETS["s11"])
         penalty += 10 * max(0, TARGETS["edge"] - result["edge"]) + 3 * max(0, result["idd"] - TARGETS["idd"])
         penalty += 20 * sum(max(0, TARGETS["headroom"] - value) for value in result["headroom"].values())
@@ -259,18 +259,22 @@ def main(argv=None):
         values = candidates.load(args.values)
     if args.allowance:
         values["allowance"] = 1
-    if args.search:
-        bounds = dict(BOUNDS, **BOOSTER) if args.booster else BOUNDS
-        Path(args.log).parent.mkdir(parents=True, exist_ok=True)
-        values, best = search(values, bounds, args.seed, args.search, args.log)
-        print(json.dumps(values))
     if args.halve and "netlist" in values:
         parser.error("--halve takes a JSON file of values; for a netlist, patch its sizes file and export it")
-    if args.halve:
-        # the fault halves M2 alone, so the replica line stays and M2's current halves with its width
-        values = dict(values, m2=values["m2"] // 2, I2=values["I2"] * (values["m2"] // 2) / values["m2"])
-    corners = [name for name in CORNERS if name not in SIGNOFF] if args.crossings else SIGNOFF
-    show(evaluate(values, corners))
+    try:
+        if args.search:
+            bounds = dict(BOUNDS, **BOOSTER) if args.booster else BOUNDS
+            Path(args.log).parent.mkdir(parents=True, exist_ok=True)
+            values, best = search(values, bounds, args.seed, args.search, args.log)
+            print(json.dumps(values))
+        if args.halve:
+            # the fault halves M2 alone, so the replica line stays and M2's current halves with its width
+            values = dict(values, m2=values["m2"] // 2, I2=values["I2"] * (values["m2"] // 2) / values["m2"])
+        corners = [name for name in CORNERS if name not in SIGNOFF] if args.crossings else SIGNOFF
+        show(evaluate(values, corners))
+    except pdk.KitError as error:
+        print(f"search: {error}", file=sys.stderr)
+        return 2
     return 0
 
 

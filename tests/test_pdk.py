@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from chrsize import cli, pdk
+
+PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 
 
 def test_kit_found():
@@ -44,7 +48,24 @@ def test_cli_unknown_cell(tmp_path, capsys):
     assert "unknown cell" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("verb", ["diag"])
-def test_later_verbs_fail(verb, capsys):
-    assert cli.main([verb]) != 0
-    assert "not built yet" in capsys.readouterr().err
+@pytest.mark.parametrize("words, row", [(["diag", "lna"], "chrsize:diag"),
+                                        (["layout", "lna"], "chrsize:layout:lna")])
+def test_verbs_not_built_name_their_pending_row(words, row, tmp_path, capsys):
+    assert cli.main(words + (["--out", str(tmp_path)] if words[0] == "layout" else [])) == 2
+    error = capsys.readouterr().err
+    assert "not built yet" in error and row in error
+    assert row in [line.split()[0] for line in PENDING.read_text().splitlines() if line.strip()]
+
+
+def test_diag_refuses_an_unknown_block(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["diag", "nokit_block"])
+    assert "invalid choice" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("verb, default", [("sim", "(default: build/sim)"), ("lut", "(default: build/lut)"),
+                                           ("size", "(default: specs/lna_5g.toml)"), ("diag", "(default: 5200,5775)")])
+def test_help_shows_defaults(verb, default, capsys):
+    with pytest.raises(SystemExit):
+        cli.main([verb, "--help"])
+    assert default in " ".join(capsys.readouterr().out.split())

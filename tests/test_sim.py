@@ -1,12 +1,18 @@
 import csv
 import math
+import os
 import shutil
+import signal
 import statistics
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
 
 from chrsize import cli, ngspice, pdk, sim
+from conftest import chrsize
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
@@ -143,6 +149,64 @@ def test_two_sided_row_misses_above():
     assert sim.judge([two_sided], CORNERS, results)[0]["status"] == "miss"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_judge_takes_the_worse_of_two_corners_in_either_order(order):
+    results = [result("noise", "tt", {"nf_db": 4.4}), result("noise", "slow_hot", {"nf_db": 4.6})][::order]
+    line = sim.judge([row("nf")], CORNERS, results)[0]
+    assert (line["worst"], line["status"]) == (("slow_hot", 4.6), "miss")
+
+
+@pytest.mark.parametrize("slow_gain, keys, status", [
+    (14.99, [], "miss"), (15.01, [], "pass"), (14.99, ["lna:spec:gain"], "pending"),
+    (14.99, ["lna:spec:gain/schematic"], "pending"), (14.99, ["lna:spec"], "pending"),
+    (14.99, ["lna:spec:nf"], "miss"), (14.99, ["chrsize:spec:gain"], "miss"), (14.99, ["lna:drc:gain"], "miss"),
+])
+def test_judge_lets_a_listed_miss_pass(slow_gain, keys, status):
+    results = [result("ac", "tt", {"gain_db": 17.0}), result("ac", "slow_hot", {"gain_db": slow_gain})]
+    line = sim.judge([row("gain")], CORNERS, results, keys)[0]
+    assert line["status"] == status
+    assert sim.verdict([line], []) == (["gain"] if status == "miss" else [])
+
+
+def test_a_listed_row_does_not_cover_a_longer_name():
+    assert sim.pending_key(["lna:spec:nf"], "nf_stretch") is None
+    assert sim.pending_key(["lna:spec:nf*"], "nf_stretch") == "lna:spec:nf*"
+
+
+def test_stretch_miss_does_not_fail():
+    line = sim.judge([row("iip3")], CORNERS, [result("twotone", "tt", {"iip3_dbm": -11.0})])[0]
+    assert line["status"] == "stretch miss"
+    assert sim.verdict([line], []) == []
+
+
+@pytest.mark.parametrize("keys, failed", [([], ["nf (samples)"]), (["lna:spec:nf"], [])])
+def test_a_sample_that_misses_fails(keys, failed):
+    results = [result("noise", "tt", {"nf_db": 4.4}, sample=11), result("noise", "tt", {"nf_db": 4.51}, sample=12)]
+    found = sim.spread(row("nf"), results, keys)
+    assert found["misses"] == 1
+    assert sim.verdict([], [found]) == failed
+
+
+def test_pending_list_reads_keys(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# open rows\n\nlna:spec:nf   missed at slow_hot\nchrsize:view:lef  not written yet\n")
+    assert sim.read_pending(path) == ["lna:spec:nf", "chrsize:view:lef"]
+
+
+@pytest.mark.parametrize("text", ["lna:spec:nf\n", "lna spec nf missed\n", "lna:spec:nf missed\nlna:spec:nf again\n",
+                                  ":spec: missed\n"])
+def test_garbled_pending_list_fails(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    with pytest.raises(sim.SimError, match="line"):
+        sim.read_pending(path)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(sim.SimError, match="not found"):
+        sim.read_pending(tmp_path / "pending")
+
+
 @pytest.mark.parametrize("values", [[4.0, 4.8, 4.2], [4.2, 4.8, 4.0]])
 def test_spread(values):
     results = [result("noise", "tt", {"nf_db": value}, sample=seed) for seed, value in zip((11, 12, 13), values)]
@@ -163,6 +227,35 @@ def test_s11_agreement_inside(sp, ac):
 def test_s11_agreement_outside_fails(sp, ac):
     with pytest.raises(sim.SimError, match="0.210 dB apart"):
         sim.s11_agreement("tt", sp, ac)
+
+
+# forecast and progress
+
+def test_transient_stop():
+    assert sim.transient_stop((ROOT / "benches" / "trnoise.sp").read_text()) == pytest.approx(725e-9)
+
+
+@pytest.mark.parametrize("deck", ["title\n.control\nac lin 1 1 1\n.endc\n", "title\ntran 5p 1n\ntran 5p 2n\n",
+                                  "title\ntran 5p\n", "title\ntran 5p long\n"])
+def test_transient_stop_of_a_deck_without_one_clear_stop_fails(deck):
+    with pytest.raises(sim.SimError):
+        sim.transient_stop(deck)
+
+
+def test_progress_prints_each_tenth_once(capsys):
+    progress = sim.Progress("trnoise tt", 725e-9, 0.0)
+    for reached in (10e-9, 73e-9, 80e-9, 300e-9, 290e-9, 725e-9):
+        progress(reached)
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(": ")[1].split(" %")[0] for line in lines] == ["10", "40"]
+
+
+@pytest.mark.parametrize("benches, workers, expected", [
+    (["trnoise"] * 3, 2, 540.0), (["trnoise"] * 3, 3, 270.0), (["ac", "trnoise", "trnoise"], 2, 271.3),
+    (["trnoise", "trnoise", "ac"], 2, 271.3),
+])
+def test_forecast(benches, workers, expected):
+    assert sim.forecast([(bench,) for bench in benches], workers) == pytest.approx(expected)
 
 
 # noise breakdown
@@ -262,3 +355,70 @@ def test_s11_of_sp_and_ac_agree(committed_netlist, tmp_path):
     assert sim.main(arguments(out, committed_netlist, "--corners", "mos_tt", "--benches", "ac,sp")) == 0
     found = {bench: float(value) for bench, _, _, _, figure, value in values(out)[1:] if figure == "s11_edge_db"}
     assert abs(found["sp"] - found["ac"]) <= 0.2
+
+
+# the verdict of the command
+
+SUPPLY_GAIN = ROOT / "tests" / "cases" / "supply_gain_lna.spice"
+
+
+@pytest.mark.parametrize("listed, status", [(None, 1), ("lna:spec:gain  below 15 dB at slow_hot", 0),
+                                            ("lna:spec:nf  missed", 1)])
+def test_a_miss_at_slow_hot_alone_fails_unless_listed(tmp_path, listed, status):
+    extra = []
+    if listed:
+        (tmp_path / "pending").write_text(listed + "\n")
+        extra = ["--pending", str(tmp_path / "pending")]
+    args = arguments(tmp_path / "out", SUPPLY_GAIN, "--benches", "ac", *extra)
+    assert sim.main(args) == status
+    gains = {corner_name: float(value) for _, corner_name, _, _, figure, value in values(tmp_path / "out")[1:]
+             if figure == "gain_db"}
+    assert gains["slow_hot"] < 15 < gains["tt"] < gains["fast_cold"]
+
+
+def test_garbled_pending_list_fails_before_any_run(tmp_path):
+    (tmp_path / "pending").write_text("lna:spec:gain\n")
+    status, printed = chrsize("sim", "lna", "--netlist", str(SUPPLY_GAIN), "--limits", str(LIMITS),
+                              "--bench-folder", str(ROOT / "benches"), "--benches", "ac",
+                              "--out", str(tmp_path / "out"), "--pending", str(tmp_path / "pending"))
+    assert status == 2
+    assert printed.count("\n") == 1 and "line 1" in printed
+    assert not (tmp_path / "out.partial").exists()
+
+
+def ngspice_folders(under):
+    # run folders of live ngspice processes below a folder
+    found = []
+    for process in Path("/proc").iterdir():
+        try:
+            if process.name.isdigit() and (process / "comm").read_text().strip() == "ngspice":
+                folder = Path(os.readlink(process / "cwd"))
+                if folder.is_relative_to(under):
+                    found.append(folder)
+        except OSError:
+            continue
+    return found
+
+
+def test_interrupt_leaves_no_ngspice_and_the_previous_result(committed_netlist, tmp_path):
+    out = tmp_path / "out"
+    assert sim.main(arguments(out, committed_netlist, "--corners", "mos_tt", "--benches", "ac")) == 0
+    previous = (out / "table.md").read_text()
+    environ = dict(os.environ, PYTHONPATH=str(ROOT))
+    command = [sys.executable, "-m", "chrsize", "sim", "lna", "--netlist", str(committed_netlist),
+               "--limits", str(LIMITS), "--bench-folder", str(ROOT / "benches"), "--benches", "trnoise",
+               "--out", str(out)]
+    process = subprocess.Popen(command, env=environ, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    # the signal goes to chrsize alone, as kill -INT does, so its ngspice processes are chrsize's to stop
+    for _ in range(600):
+        if len(ngspice_folders(tmp_path)) == 3:
+            break
+        time.sleep(0.05)
+    assert len(ngspice_folders(tmp_path)) == 3
+    process.send_signal(signal.SIGINT)
+    stdout, stderr = process.communicate(timeout=60)
+    assert process.returncode == 130
+    assert stderr == "chrsize: interrupted\n"
+    assert ngspice_folders(tmp_path) == []
+    assert (out / "table.md").read_text() == previous
+    assert not (tmp_path / "out.partial").exists()

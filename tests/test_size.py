@@ -250,6 +250,9 @@ def test_network_input_admittance_is_the_match():
 def test_output_load_capacitance_enters_the_gain():
     # the drain capacitance of M7 joins the load on out, and Cgd of M4 joins Rf
     point, spec = synthetic()
+    # couplers of a farad leave the network's matrix so ill-conditioned at 5 GHz that the result moves by
+    # 1e-4 dB with the machine's BLAS; a millifarad is as much a short there
+    point["capacitors"] = {name: 1e-3 for name in point["capacitors"]}
     frequency = 5e9
     s = 2j * math.pi * frequency
     point["devices"]["M7"]["capacitance"] = size.capacitance_matrix(0.0, 0.0, 0.0, 200e-15, 0.0)

@@ -189,7 +189,8 @@ def test_table_without_a_spec_length_names_the_command(tables, tmp_path):
 def test_missing_tables_name_the_command(tmp_path):
     status, printed = size_with(SPEC, tmp_path, tmp_path / "sizes.toml")
     assert status != 0
-    assert "chrsize lut" in printed
+    assert "which does not exist: run make lut" in printed
+    assert "--finger-width 3.24" in printed and "--finger-width 5 " not in printed
     assert not (tmp_path / "sizes.toml").exists()
 
 

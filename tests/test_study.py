@@ -1,9 +1,12 @@
 import json
+import re
 import sys
 from pathlib import Path
 
 import pytest
 from conftest import chrsize
+
+from chrsize import ngspice, post
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "study"))
@@ -16,8 +19,10 @@ STUDY = ROOT / "design" / "study"
 @pytest.fixture(scope="module")
 def benches(committed_netlist, tmp_path_factory):
     out = tmp_path_factory.mktemp("benches")
+    # the NF row misses at tt, and signoff/pending lists it
     status, printed = chrsize("sim", "lna", "--netlist", str(committed_netlist), "--corners", "mos_tt",
-                              "--benches", "ac,sp,noise", "--out", str(out))
+                              "--benches", "ac,sp,noise", "--pending", str(ROOT / "signoff" / "pending"),
+                              "--out", str(out))
     assert status == 0, printed
     rows = {}
     for line in (out / "table.md").read_text().splitlines():
@@ -28,9 +33,11 @@ def benches(committed_netlist, tmp_path_factory):
 
 
 # the study's own deck is the second simulation of the figures it reports for the crossings and the allowance
-def test_search_deck_agrees_with_the_benches_at_tt(committed_netlist, benches):
+def test_search_deck_agrees_with_the_benches_at_tt(committed_netlist, benches, tmp_path, monkeypatch):
+    monkeypatch.setattr(search.tempfile, "tempdir", str(tmp_path))
     result = search.simulate({"netlist": committed_netlist.read_text()}, "tt")
-    assert result["complete"]
+    # the folder of a run that passed is deleted
+    assert not list(tmp_path.glob("study.*"))
     assert result["gain"] == pytest.approx(benches["ac.gain_db"], abs=0.01)
     assert result["nf"] == pytest.approx(benches["noise.nf_db"], abs=0.01)
     assert result["s11"] == pytest.approx(benches["sp.s11_db"], abs=0.02)
@@ -38,15 +45,80 @@ def test_search_deck_agrees_with_the_benches_at_tt(committed_netlist, benches):
     assert result["idd"] == pytest.approx(benches["ac.idd_ma"], rel=0.005)
 
 
-def test_garbled_run_is_incomplete(committed_netlist):
+def printed(values, drop=(), **replace):
+    lines = {"idd_ma": "10.9", "gain_db": "17.0", "s11_db": "-12.7 at= 5.8e+09"}
+    for name, kind in search.transistors(values):
+        lines[f"@n.xdut.x{name.lower()}.nsg13_lv_{kind}[vds]"] = "0.5"
+        lines[f"@n.xdut.x{name.lower()}.nsg13_lv_{kind}[vdss]"] = "0.2"
+    lines.update(replace)
+    return "".join(f"{name} = {value}\n" for name, value in lines.items() if name not in drop)
+
+
+def test_printed_figures_are_read(committed_netlist):
     values = {"netlist": committed_netlist.read_text()}
-    result = search.read("gain_db = 17.0\nnf_db = garbled\n", values)
-    assert not result["complete"]
-    assert search.cost({"tt": result}) == float("inf")
+    result = search.read(printed(values), values)
+    assert (result["idd"], result["gain"], result["s11"]) == (10.9, 17.0, -12.7)
+    assert result["headroom"]["M1"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("drop, replace, message", [
+    ((), {"gain_db": "garbled"}, "gain_db = garbled"),
+    ((), {"idd_ma": "nan"}, "idd_ma = nan"),
+    (("s11_db",), {}, "lacks s11_db"),
+    (("@n.xdut.xm1.nsg13_lv_nmos[vdss]",), {}, "lacks vdss of M1"),
+])
+def test_garbled_or_missing_figure_fails_naming_it(committed_netlist, drop, replace, message):
+    values = {"netlist": committed_netlist.read_text()}
+    with pytest.raises(ngspice.SimulationError, match=re.escape(message)):
+        search.read(printed(values, drop, **replace), values)
+
+
+def test_candidate_without_transistors_fails():
+    values = {"netlist": ".subckt lna in out vdd vss\nRB in vss 1k\n.ends\n"}
+    with pytest.raises(ngspice.SimulationError, match="no transistor"):
+        search.read(printed(values), values)
+
+
+def test_garbled_gain_sweep_fails_naming_its_file(tmp_path):
+    (tmp_path / "ac.data").write_text("frequency gain\n5e7 garbled\n")
+    with pytest.raises(post.BenchError, match="ac.data line 2 does not parse"):
+        search.sweeps(tmp_path)
+
+
+def test_missing_noise_sweep_fails_naming_its_file(tmp_path):
+    (tmp_path / "ac.data").write_text("frequency gain\n1e9 10\n2e9 5\n")
+    with pytest.raises(post.BenchError, match="noise.raw is missing"):
+        search.sweeps(tmp_path)
+
+
+MISSING_MODEL = ".subckt lna in out vdd vss\nXM1 out in vss vss nokit_nmos w=1e-6 l=0.13e-6 ng=2 m=1\n.ends\n"
+UNCLOSED = ".subckt lna in out vdd vss\nRB in vss 1k\n"
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (MISSING_MODEL, "unknown subckt: xdut.xm1"),
+    (UNCLOSED, "Mismatch of .subckt ... .ends statements"),
+])
+def test_failed_run_fails_with_ngspice_message_and_keeps_its_folder(netlist, message, tmp_path, monkeypatch):
+    monkeypatch.setattr(search.tempfile, "tempdir", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError, match="tt run failed: ngspice failed in") as caught:
+        search.simulate({"netlist": netlist}, "tt")
+    assert message in str(caught.value)
+    [folder] = tmp_path.glob("study.*")
+    assert str(folder) in str(caught.value)
+    assert (folder / ngspice.LOG).is_file()
+
+
+def test_failed_run_stops_the_tool_with_its_message(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(search.tempfile, "tempdir", str(tmp_path))
+    path = tmp_path / "broken.spice"
+    path.write_text(MISSING_MODEL)
+    assert search.main([str(path)]) == 2
+    assert "search: the study's tt run failed: ngspice failed in" in capsys.readouterr().err
 
 
 def result(gain=16.0, s11=-12.0, edge=6.2, idd=11.0, nf=4.8, headroom=0.2):
-    return {"gain": gain, "s11": s11, "edge": edge, "idd": idd, "nf": nf, "headroom": {"M1": headroom}, "complete": True}
+    return {"gain": gain, "s11": s11, "edge": edge, "idd": idd, "nf": nf, "headroom": {"M1": headroom}}
 
 
 @pytest.mark.parametrize("key, inside, outside", [

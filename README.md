@@ -23,6 +23,12 @@ does every row of the specification that the schematic misses.
 | `make lna` | installs the package in build/venv and runs the main job: the lookup tables, the sizing, the schematic netlist, the benches at the three sign-off corners with 40 mismatch samples, the test cells under build/gds/ and the guard-ring check |
 | `make test` | installs the test dependencies and runs the tests |
 
+Either command may come first on a fresh clone, and each builds build/venv
+before it runs anything else in it. `make lna` fails when a binding row misses
+without a row in signoff/pending (Simulation). CI (.ci/run) runs the two
+commands in the order of the table with an empty HOME, then `signoff run`, and
+prints signoff/pending.
+
 ## Tools the project needs
 
 The machine's process kit ihp-sg13g2 under `$PDK_ROOT`, KLayout with its
@@ -251,7 +257,7 @@ it, and `chrsize sim` does.
 
 These are the run times of one bench run on one thread, the median over the
 runs of one `make sim` of the committed design on this machine's 8 cores with
-up to eight runs at once.
+up to eight runs at once. `chrsize sim` forecasts its run time from them.
 
 | bench | seconds a run |
 |---|---|
@@ -281,6 +287,7 @@ signoff/lna.limits.toml, the locked specification.
 | --bench-folder | folder of the decks | benches |
 | --jobs | worker count, at most the cores that the process may run on | those cores |
 | --out | folder for the results | build/sim |
+| --pending | a pending list such as signoff/pending, whose rows let a miss of theirs pass | none |
 
 Each run gets a deck of the bench's title line, the corner's `.lib` lines of
 cornerMOSlv, cornerRES and cornerCAP (their mismatch sections for a sample),
@@ -304,6 +311,48 @@ are complete. An ngspice error, a failed measure, a failed post script or an
 unparsed figure stops the verb with the run folder named. The same seed gives
 the same figures to the last printed digit, the trnoise figures excepted
 (tests/test_sim.py).
+
+Before the runs start it prints how long they are expected to take, from the
+run times of the table in Benches handed out to the workers in order. A run
+expected to take over a minute, which is each trnoise run, prints a line at
+each tenth of its simulated time, read from the times that ngspice reports as
+the transient proceeds.
+
+The verb's exit status is its verdict on the binding rows, those of the
+specification that are not stretch rows. A binding row misses when its worst
+corner or any of its mismatch samples lies past its limit.
+
+| exit status | meaning |
+|---|---|
+| 0 | every binding row that the benches run here judge is met, or misses with a row in the pending list |
+| 1 | a binding row misses, at a corner or in a sample, and the pending list has no row for it |
+| 2 | the verb could not judge, because of a bad option or input, a failed run or a missing figure |
+| 130 | the verb was interrupted |
+
+A pending row covers a miss of the row ROW when its key is `lna:spec`,
+`lna:spec:ROW` or `lna:spec:ROW/FORM`, where `*` matches as in signoff. The
+table marks such a miss `pending` in place of `miss`, and the last line names
+the rows that missed or were let pass. A pending list that can't be read, or
+holds a line that is not a key and a reason, or names a key twice, stops the
+verb before any run. `make sim` passes `--pending signoff/pending`, so a miss
+that no row of that list names fails `make lna` and CI. This is the stand-in
+for the sampled rows at slow_hot and fast_cold, which signoff judges at tt
+alone (`chrsize:spec:sampled_corners`). A row whose bench was left out by
+`--benches`, and the area row, which no bench measures, read `not simulated`
+and take no part in the verdict.
+
+An interrupt ends any verb with the one line `chrsize: interrupted` and exit
+status 130. chrsize kills the ngspice processes that it started, and `chrsize
+sim` removes OUT.partial, so the previous result in OUT stays whole
+(tests/test_sim.py). The lookup tables, the sizes file, the schematic and the
+netlist are each written to a temporary file and renamed, so an interrupt
+leaves the previous file.
+
+`make sim-bound` writes the schematic netlist with pre_layout=0 on every MOS
+into build/netlist/lna_bound.spice, the form in which signoff's extraction
+writes the devices before it adds the wiring, and runs the ac, sp and noise
+benches on it at the three corners into build/sim_bound. LNA datasheet
+(doc/datasheet.rst, Devices without the pre-layout estimate) gives its figures.
 
 ## Topology study
 
