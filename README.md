@@ -192,6 +192,12 @@ specification uses, stops it with the `chrsize lut` command that makes the
 table. A missing or garbled specification, an M8 current not below M6's and an
 unknown block stop it with a message.
 
+Every TOML file that a verb reads, the specification, the limits and the sizes
+file, is checked when it is loaded, before any simulation. A value of the wrong
+type, a missing key or a key that the verb does not know stops the verb with
+one line that names the file and the key, and exit status 2
+(tests/test_config.py).
+
 tests/test_size_lna.py holds the sizing to the committed sizes, which it must
 reproduce exactly, the sized operating point at tt to the specification's
 currents within 0.5 percent, and the sizing's operating point to ngspice's .op
