@@ -405,16 +405,18 @@ def test_interrupt_leaves_no_ngspice_and_the_previous_result(committed_netlist, 
     assert sim.main(arguments(out, committed_netlist, "--corners", "mos_tt", "--benches", "ac")) == 0
     previous = (out / "table.md").read_text()
     environ = dict(os.environ, PYTHONPATH=str(ROOT))
+    # two of the three trnoise runs start at once where two cores are free, and the third waits for a worker
+    workers = min(2, ngspice.cores())
     command = [sys.executable, "-m", "chrsize", "sim", "lna", "--netlist", str(committed_netlist),
                "--limits", str(LIMITS), "--bench-folder", str(ROOT / "benches"), "--benches", "trnoise",
-               "--out", str(out)]
+               "--out", str(out), "--jobs", str(workers)]
     process = subprocess.Popen(command, env=environ, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     # the signal goes to chrsize alone, as kill -INT does, so its ngspice processes are chrsize's to stop
     for _ in range(600):
-        if len(ngspice_folders(tmp_path)) == 3:
+        if len(ngspice_folders(tmp_path)) == workers:
             break
         time.sleep(0.05)
-    assert len(ngspice_folders(tmp_path)) == 3
+    assert len(ngspice_folders(tmp_path)) == workers
     process.send_signal(signal.SIGINT)
     stdout, stderr = process.communicate(timeout=60)
     assert process.returncode == 130
