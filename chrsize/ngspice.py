@@ -142,8 +142,10 @@ def pool(workers):
             yield executor
         except BaseException:
             stop()
-            executor.shutdown(wait=True, cancel_futures=True)
-            STOPPING.clear()
+            try:
+                executor.shutdown(wait=True, cancel_futures=True)
+            finally:
+                STOPPING.clear()
             raise
 
 

@@ -156,3 +156,51 @@ def test_failed_measure_line_alone_fails():
 
 def test_cores_follow_the_affinity():
     assert 1 <= ngspice.cores() <= (os.cpu_count() or 1)
+
+
+def transient(stop):
+    return f"""transient
+v1 a 0 sin(0 1 1g)
+r1 a b 1k
+c1 b 0 1p
+.control
+set num_threads=1
+tran 1p {stop}
+echo "done = 1"
+.endc
+.end
+"""
+
+
+def test_progress_reports_rising_times_up_to_the_stop(tmp_path):
+    reached = []
+    ngspice.run(tmp_path / "run", transient("200n"), progress=reached.append)
+    assert len(reached) >= 3
+    assert reached == sorted(reached)
+    assert 0 < reached[0] < reached[-1] <= 200e-9
+
+
+def live(folder):
+    found = []
+    for process in os.listdir("/proc"):
+        try:
+            if process.isdigit() and open(f"/proc/{process}/comm").read().strip() == "ngspice":
+                if os.readlink(f"/proc/{process}/cwd").startswith(str(folder)):
+                    found.append(process)
+        except OSError:
+            continue
+    return found
+
+
+def test_pool_kills_the_other_runs_when_one_fails(tmp_path):
+    # the long run would take minutes; the pool must not wait for it once the short one has failed
+    with pytest.raises(ngspice.SimulationError, match="ngspice failed"):
+        with ngspice.pool(2) as pool:
+            long = pool.submit(ngspice.run, tmp_path / "long", transient("20u"))
+            failing = pool.submit(ngspice.run, tmp_path / "failing", MODEL.replace("mos_tt", "mos_nokit"))
+            failing.result()
+    assert live(tmp_path) == []
+    with pytest.raises(ngspice.Interrupted):
+        long.result()
+    assert not ngspice.STOPPING.is_set()
+    assert "ratio" in ngspice.run(tmp_path / "after", DIVIDER)
