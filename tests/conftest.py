@@ -1,5 +1,6 @@
 import contextlib
 import io
+import os
 import shutil
 from pathlib import Path
 
@@ -52,3 +53,17 @@ def committed_netlist(tmp_path_factory):
     shutil.copy(ROOT / "xschem" / "lna.sym", folder / "lna.sym")
     netlist.write_values(SIZES, schematic)
     return netlist.export(schematic, folder / "netlist")
+
+
+def running_ngspice(under):
+    # run folders of the live ngspice processes below a folder
+    found = []
+    for process in Path("/proc").iterdir():
+        try:
+            if process.name.isdigit() and (process / "comm").read_text().strip() == "ngspice":
+                folder = Path(os.readlink(process / "cwd"))
+                if folder.is_relative_to(under):
+                    found.append(folder)
+        except OSError:
+            continue
+    return found

@@ -3,6 +3,7 @@ import os
 import pytest
 
 from chrsize import ngspice, pdk
+from conftest import running_ngspice
 
 DIVIDER = """divider
 v1 a 0 1.2
@@ -180,18 +181,6 @@ def test_progress_reports_rising_times_up_to_the_stop(tmp_path):
     assert 0 < reached[0] < reached[-1] <= 200e-9
 
 
-def live(folder):
-    found = []
-    for process in os.listdir("/proc"):
-        try:
-            if process.isdigit() and open(f"/proc/{process}/comm").read().strip() == "ngspice":
-                if os.readlink(f"/proc/{process}/cwd").startswith(str(folder)):
-                    found.append(process)
-        except OSError:
-            continue
-    return found
-
-
 def test_pool_kills_the_other_runs_when_one_fails(tmp_path):
     # the long run would take minutes; the pool must not wait for it once the short one has failed
     with pytest.raises(ngspice.SimulationError, match="ngspice failed"):
@@ -199,7 +188,7 @@ def test_pool_kills_the_other_runs_when_one_fails(tmp_path):
             long = pool.submit(ngspice.run, tmp_path / "long", transient("20u"))
             failing = pool.submit(ngspice.run, tmp_path / "failing", MODEL.replace("mos_tt", "mos_nokit"))
             failing.result()
-    assert live(tmp_path) == []
+    assert running_ngspice(tmp_path) == []
     with pytest.raises(ngspice.Interrupted):
         long.result()
     assert not ngspice.STOPPING.is_set()

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from chrsize import cli, ngspice, pdk, sim
-from conftest import chrsize
+from conftest import chrsize, running_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
@@ -386,20 +386,6 @@ def test_garbled_pending_list_fails_before_any_run(tmp_path):
     assert not (tmp_path / "out.partial").exists()
 
 
-def ngspice_folders(under):
-    # run folders of live ngspice processes below a folder
-    found = []
-    for process in Path("/proc").iterdir():
-        try:
-            if process.name.isdigit() and (process / "comm").read_text().strip() == "ngspice":
-                folder = Path(os.readlink(process / "cwd"))
-                if folder.is_relative_to(under):
-                    found.append(folder)
-        except OSError:
-            continue
-    return found
-
-
 def test_interrupt_leaves_no_ngspice_and_the_previous_result(committed_netlist, tmp_path):
     out = tmp_path / "out"
     assert sim.main(arguments(out, committed_netlist, "--corners", "mos_tt", "--benches", "ac")) == 0
@@ -413,14 +399,14 @@ def test_interrupt_leaves_no_ngspice_and_the_previous_result(committed_netlist, 
     process = subprocess.Popen(command, env=environ, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     # the signal goes to chrsize alone, as kill -INT does, so its ngspice processes are chrsize's to stop
     for _ in range(600):
-        if len(ngspice_folders(tmp_path)) == workers:
+        if len(running_ngspice(tmp_path)) == workers:
             break
         time.sleep(0.05)
-    assert len(ngspice_folders(tmp_path)) == workers
+    assert len(running_ngspice(tmp_path)) == workers
     process.send_signal(signal.SIGINT)
     stdout, stderr = process.communicate(timeout=60)
     assert process.returncode == 130
     assert stderr == "chrsize: interrupted\n"
-    assert ngspice_folders(tmp_path) == []
+    assert running_ngspice(tmp_path) == []
     assert (out / "table.md").read_text() == previous
     assert not (tmp_path / "out.partial").exists()
