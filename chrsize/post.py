@@ -221,6 +221,9 @@ def constants(text, names):
 
 def post_ac(folder, text):
     data = read_table(folder / "ac.data")
+    for name in ("frequency", "gain"):
+        if name not in data:
+            raise BenchError(f"{folder / 'ac.data'} has no column {name}")
     return {"f3db_ghz": edge(data["frequency"], data["gain"]) / GIGA}
 
 

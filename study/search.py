@@ -93,6 +93,7 @@ xdut in out vdd 0 lna
 vsupply vdd 0 {vdd}
 vsource source 0 dc 0 ac 1
 rsource source block {RSOURCE:g}
+.csparam rsource_ohm = {RSOURCE:g}
 cblock block in 10n
 cload out 0 200f
 .options reltol=1e-4
@@ -101,6 +102,7 @@ set num_threads=1
 op
 let idd_ma = -i(vsupply) * 1e3
 print idd_ma
+print rsource_ohm
 {headroom}
 * a 50 MHz grid that holds 2, 5.2 and 5.8 GHz, up to the benches' 40 GHz
 ac lin 800 0.05e9 40e9
@@ -129,7 +131,7 @@ def simulate(values, corner):
         raise type(error)(f"the study's {corner} run failed: {error}") from None
     try:
         result = read(text, values, source=str(folder / ngspice.LOG))
-        result.update(sweeps(folder))
+        result.update(sweeps(folder, text))
     except ngspice.SimulationError as error:
         raise type(error)(f"the study's {corner} run in {folder} gave no figures: {error}") from None
     shutil.rmtree(folder)
@@ -154,22 +156,10 @@ def read(text, values, source="ngspice output"):
     return result
 
 
-def sweeps(folder):
-    # the edge and NF as the ac and noise benches' post scripts take them
+def sweeps(folder, text):
+    # the edge and NF from the ac and noise benches' own post scripts
     folder = Path(folder)
-    table = post.read_table(folder / "ac.data")
-    for name in ("frequency", "gain"):
-        if name not in table:
-            raise post.BenchError(f"{folder / 'ac.data'} has no column {name}")
-    names, data = post.read_raw(folder / "noise.raw")
-    for name in ("frequency", "inoise_spectrum"):
-        if name not in names:
-            raise post.BenchError(f"{folder / 'noise.raw'} lacks {name}")
-    density = post.at(data[:, names.index("frequency")], data[:, names.index("inoise_spectrum")], post.SPOT,
-                      "the noise sweep")
-    kelvin = post.run_temperature(folder) + post.KELVIN
-    return {"edge": post.edge(table["frequency"], table["gain"]) / post.GIGA,
-            "nf": post.noise_figure_db(density ** 2, kelvin, RSOURCE)}
+    return {"edge": post.post_ac(folder, text)["f3db_ghz"], "nf": post.post_noise(folder, text)["nf_db"]}
 
 
 def evaluate(values, corners=SIGNOFF, pool=None):

@@ -316,3 +316,10 @@ def test_main_of_an_unknown_bench_fails(noise_runs, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(noise_runs / "tt"))
     assert post.main(["nobench"]) != 0
     assert "no post script for bench 'nobench'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("header", ["frequency phase", "gain phase"])
+def test_ac_data_without_a_column_fails(tmp_path, header):
+    (tmp_path / "ac.data").write_text(f"{header}\n1e9 10\n2e9 5\n")
+    with pytest.raises(post.BenchError, match="has no column"):
+        post.post_ac(tmp_path, "")

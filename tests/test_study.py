@@ -82,13 +82,13 @@ def test_candidate_without_transistors_fails():
 def test_garbled_gain_sweep_fails_naming_its_file(tmp_path):
     (tmp_path / "ac.data").write_text("frequency gain\n5e7 garbled\n")
     with pytest.raises(post.BenchError, match="ac.data line 2 does not parse"):
-        search.sweeps(tmp_path)
+        search.sweeps(tmp_path, "rsource_ohm = 50\n")
 
 
 def test_missing_noise_sweep_fails_naming_its_file(tmp_path):
     (tmp_path / "ac.data").write_text("frequency gain\n1e9 10\n2e9 5\n")
     with pytest.raises(post.BenchError, match="noise.raw is missing"):
-        search.sweeps(tmp_path)
+        search.sweeps(tmp_path, "rsource_ohm = 50\n")
 
 
 MISSING_MODEL = ".subckt lna in out vdd vss\nXM1 out in vss vss nokit_nmos w=1e-6 l=0.13e-6 ng=2 m=1\n.ends\n"
