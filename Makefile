@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 CHRSIZE := PYTHONPATH=$(CURDIR) $(PYTHON) -m chrsize
 PRIMS := prim_nmos prim_pmos prim_pair prim_rppd prim_cmim
 # the sign-off corners: process and temperature in pairs
-LUT_CORNERS := mos_tt:27 mos_ss:85 mos_ff:-40
+LUT_CORNERS := mos_tt@27 mos_ss@85 mos_ff@-40
 
 .PHONY: install lna lut size netlist sim sim-bound study layout check-layout test signoff clean
 
@@ -23,18 +23,22 @@ install: $(VENV)/installed
 
 lna: install lut size netlist sim layout check-layout
 
-# the tables are swept at the specification's finger width of each kind and at its lengths, which the
-# sizing checks
-NMOS_TABLES := --dev sg13_lv_nmos --finger-width 3.24 --l 0.13,1.0
-PMOS_TABLES := --dev sg13_lv_pmos --finger-width 2.3375 --l 0.13,0.4,1.0
+# the tables are swept at the specification's finger width of each kind, at its lengths 0.13, 0.2 and 0.4 um,
+# and at 1.0 um for the bias; the sizing checks that its own lengths are there
+LUT_LENGTHS := 0.13,0.2,0.4,1.0
+TABLES_nmos := --dev sg13_lv_nmos --finger-width 3.24 --l $(LUT_LENGTHS)
+TABLES_pmos := --dev sg13_lv_pmos --finger-width 2.3375 --l $(LUT_LENGTHS)
+# one target a table, named lut-KIND-MODEL-CORNER@TEMP, so that make runs them side by side
+LUT_TABLES := $(foreach pair,$(LUT_CORNERS),$(foreach kind,nmos pmos,$(foreach model,plain rf,lut-$(kind)-$(model)-$(pair))))
+LUT_JOBS ?= $(shell nproc)
+
+.PHONY: $(LUT_TABLES)
 lut: install
-	for pair in $(LUT_CORNERS); do \
-	  for model in "" --rf; do \
-	    for tables in "$(NMOS_TABLES)" "$(PMOS_TABLES)"; do \
-	      $(CHRSIZE) lut $$tables --corners $${pair%%:*} --temp=$${pair##*:} $$model || exit 1; \
-	    done; \
-	  done; \
-	done
+	$(MAKE) --no-print-directory -j $(LUT_JOBS) $(LUT_TABLES)
+
+$(LUT_TABLES): install
+	$(CHRSIZE) lut $(TABLES_$(word 2,$(subst -, ,$@))) --corners $(firstword $(subst @, ,$(word 4,$(subst -, ,$@)))) \
+	  --temp=$(lastword $(subst @, ,$@)) $(if $(filter rf,$(word 3,$(subst -, ,$@))),--rf)
 
 size: install
 	$(CHRSIZE) size lna --spec specs/lna_5g.toml

@@ -79,6 +79,8 @@ def parser():
     tables.add_argument("--finger-width", type=float, default=5.0, help="finger width in um of the two-finger unit")
     tables.add_argument("--jobs", type=int, help="worker count, the cores this process may run on unless given")
     tables.add_argument("--out", default="build/lut", help="folder for the tables")
+    tables.add_argument("--at", help="print the stored figures at a point such as gm_id=10,l=0.2,vds=0.6")
+    tables.add_argument("--plot", action="store_true", help="draw the gm/ID, fT and gain charts into OUT/plots/")
     tables.set_defaults(run=lut)
     sizer = verbs.add_parser("size", help="size a block from its specification and the lookup tables")
     sizer.add_argument("block", help="the block to size: lna")

@@ -25,7 +25,20 @@ TOP = 1.3
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 TOLERANCE = 1e-9
-SWEEP = "sweep.txt"
+SWEEP = "sweep.raw"
+# lookups between two swept lengths further apart than this raise, because the interpolation error
+# that the LNA datasheet states was measured on neighbours at most this far apart
+LENGTH_RATIO = 2.0
+# the ac run of the RF tables: its frequency, its coarser grid, and the capacitances it replaces
+AC_FREQUENCY = 1e8
+AC_VGS_STEP = 0.05
+AC_VDS_STEP = 0.1
+AC_FOLDER = "ac"
+AC_RAW = "ac.raw"
+EXCITED = ("g", "d", "s")
+# each capacitance as the current of one terminal with one terminal driven, and the sign of that current
+AC_CAPACITANCES = {"cgg": ("g", "g", 1), "cgd": ("d", "g", -1), "cgs": ("s", "g", -1), "cdb": ("d", "b", -1),
+                   "csb": ("s", "b", -1)}
 
 # operating-point values of the PSP instance inside the kit's subcircuit
 RAW = ("ids", "gm", "gmb", "gds", "vdss", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cbd", "cjd", "cbs", "cjs", "sid",
@@ -35,7 +48,8 @@ QUANTITIES = (
     "id_w", "gm_id", "gm_gds", "ft", "cgg_w", "cgs_w", "cgd_w", "cdb_w", "csb_w",
     "gm_w", "gds_w", "gmb_w", "gmb_gm", "vdsat", "gamma", "vth", "rg_w",
 )
-METADATA = ("dev", "corner", "temp", "rf", "pre_layout", "finger_width", "ng", "ngspice_version", "kit")
+METADATA = ("dev", "corner", "temp", "rf", "pre_layout", "finger_width", "ng", "capacitances", "ngspice_version",
+            "kit")
 
 
 class LutError(pdk.KitError):
@@ -99,12 +113,17 @@ def temperature_label(temp):
     return ("m" if temp < 0 else "") + text + "C"
 
 
-def table_name(dev, corner, temp, rf=False):
-    return f"{dev}_{corner}_{temperature_label(temp)}{'_rf' if rf else ''}.npz"
+def model_label(rf, pre_layout=1):
+    return f"rf_pre_layout{int(pre_layout)}" if rf else "plain"
 
 
-def command(dev, corner, temp, rf, pre_layout, folder):
-    text = f"chrsize lut --dev {dev} --corners {corner} --temp {temp:g} --out {folder}"
+def table_name(dev, corner, temp, finger_width, rf=False, pre_layout=1):
+    width = f"{finger_width:.10g}".replace(".", "p")
+    return f"{dev}_{corner}_{temperature_label(temp)}_w{width}_ng{FINGERS}_{model_label(rf, pre_layout)}.npz"
+
+
+def command(dev, corner, temp, finger_width, rf, pre_layout, folder):
+    text = f"chrsize lut --dev {dev} --corners {corner} --temp={temp:g} --finger-width {finger_width:g} --out {folder}"
     if rf:
         text += f" --rf --pre-layout {pre_layout}"
     return text
@@ -142,29 +161,134 @@ def deck(dev, corner, temp, lengths, finger_width, rf, pre_layout):
     lines += [
         ".control",
         "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
+        "set filetype=binary",
         "save " + " ".join(names),
         f"dc vg 0 {TOP} {VGS_STEP} vd 0 {TOP} {VDS_STEP}",
-        f"wrdata {SWEEP} " + " ".join(names),
+        f"write {SWEEP} " + " ".join(names),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def parse_sweep(text, names, polarity=1, source=SWEEP):
-    lines = text.splitlines()
-    if not lines:
-        raise LutError(f"{source} is empty")
-    header = lines[0].split()
-    if header != ["v-sweep"] + names:
-        raise LutError(f"{source} line 1 does not name the saved vectors: {lines[0][:120]}")
-    data = rows(lines[1:], len(header), source)
+def ac_deck(dev, corner, temp, lengths, finger_width, pre_layout):
+    # three copies of the unit for each L and VSB, each with one terminal driven through a series source,
+    # so that one ac point gives a column of the capacitance matrix of every copy
+    polarity = 1 if dev.endswith("nmos") else -1
+    width = FINGERS * finger_width
+    lines = [
+        f"lut ac {dev} {corner} {temp:g} C",
+        f".lib cornerMOSlv.lib {corner}",
+        f".temp {temp}",
+        "vg g 0 0" if polarity > 0 else "vg 0 g 0",
+        "vd d 0 0" if polarity > 0 else "vd 0 d 0",
+    ]
+    count = 0
+    for length in lengths:
+        for vsb in VSB:
+            lines.append(f"vb{count} b{count} 0 {-polarity * vsb:g}")
+            for driven in EXCITED:
+                name = f"{count}{driven}"
+                # each series source runs from the device's terminal to its line, so that its current is
+                # the current out of the terminal and its ac 1 raises the terminal
+                for terminal, line in (("g", "g"), ("d", "d"), ("s", "0"), ("b", f"b{count}")):
+                    lines.append(f"v{terminal}{name} {terminal}{name} {line} 0" + (" ac 1" if terminal == driven else ""))
+                lines.append(f"x{name} d{name} g{name} s{name} b{name} {dev} w={width}u l={length}u ng={FINGERS} "
+                             f"rfmode=1 pre_layout={pre_layout}")
+            count += 1
+    names = ac_saved(count)
+    vgs = " ".join(f"{value:g}" for value in grid(AC_VGS_STEP))
+    vds = " ".join(f"{value:g}" for value in grid(AC_VDS_STEP))
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "set appendwrite",
+        "save " + " ".join(names),
+        f"foreach drain {vds}",
+        "  alter vd dc = $drain",
+        f"  foreach gate {vgs}",
+        "    alter vg dc = $gate",
+        f"    ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+        f"    write {AC_RAW} " + " ".join(names),
+        "    destroy",
+        "  end",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ac_saved(count):
+    names = []
+    for index in range(count):
+        for key, (driven, terminal, _) in AC_CAPACITANCES.items():
+            names.append(f"i(v{terminal}{index}{driven})")
+    return names
+
+
+def parse_ac(plots, count, source=AC_RAW):
+    # (points, instance, capacitance) to (instance, capacitance, vgs, vds), in F
+    vgs, vds = grid(AC_VGS_STEP), grid(AC_VDS_STEP)
+    if len(plots) != vgs.size * vds.size:
+        raise LutError(f"{source} holds {len(plots)} ac points, the grid has {vgs.size * vds.size}")
+    names = [name.lower() for name in ac_saved(count)]
+    omega = 2 * np.pi * AC_FREQUENCY
+    signs = np.array([sign for _, _, sign in AC_CAPACITANCES.values()] * count)
+    values = np.empty((len(plots), len(names)))
+    for index, plot in enumerate(plots):
+        found = [name.lower() for name in plot.names]
+        if found[1:] != names or plot.values.shape[0] != 1:
+            raise LutError(f"{source} plot {index + 1} does not hold the saved currents at one frequency")
+        if abs(plot.values[0, 0].real - AC_FREQUENCY) > 1e-6 * AC_FREQUENCY:
+            raise LutError(f"{source} plot {index + 1} is not at {AC_FREQUENCY:g} Hz")
+        # the sources carry the current out of each terminal
+        values[index] = -signs * plot.values[0, 1:].imag / omega
+    if not np.isfinite(values).all():
+        raise LutError(f"{source} holds a value that is not finite")
+    values = values.reshape(vds.size, vgs.size, count, len(AC_CAPACITANCES))
+    return values.transpose(2, 3, 1, 0)
+
+
+def corrected(arrays, ac, lengths, finger_width):
+    # the ac run's capacitances less the operating point's, on the coarse grid, carried to the fine grid
+    # by bilinear interpolation and added, so that the fine structure of the operating point stays
+    width = FINGERS * finger_width * 1e-6
+    shape = (len(lengths), len(VSB))
+    coarse_vgs, coarse_vds = grid(AC_VGS_STEP), grid(AC_VDS_STEP)
+    fine_vgs, fine_vds = grid(VGS_STEP), grid(VDS_STEP)
+    spots = [np.searchsorted(fine, coarse) for fine, coarse in ((fine_vgs, coarse_vgs), (fine_vds, coarse_vds))]
+    if any(not np.allclose(fine[spot], coarse) for fine, coarse, spot in
+           ((fine_vgs, coarse_vgs, spots[0]), (fine_vds, coarse_vds, spots[1]))):
+        raise LutError("the ac run's grid does not fall on the sweep's grid")
+    on_coarse = np.ix_(*spots)
+    for index, key in enumerate(AC_CAPACITANCES):
+        stored = arrays[f"{key}_w"]
+        measured = ac[:, index].reshape(shape + ac.shape[2:]) / width
+        difference = measured - stored[..., on_coarse[0], on_coarse[1]]
+        across = np.apply_along_axis(lambda row: np.interp(fine_vds, coarse_vds, row), -1, difference)
+        both = np.apply_along_axis(lambda column: np.interp(fine_vgs, coarse_vgs, column), -2, across)
+        arrays[f"{key}_w"] = stored + both
+    arrays["ft"] = ratio(arrays["gm_w"], 2 * np.pi * arrays["cgg_w"],
+                         np.isfinite(arrays["gm_id"]) & (arrays["cgg_w"] > 0))
+    return arrays
+
+
+def parse_sweep(plots, names, polarity=1, source=SWEEP):
+    # ngspice writes a device's current-like values as i(@...), so each name is matched inside its wrapper
+    if len(plots) != 1 or plots[0].flags != "real":
+        raise LutError(f"{source} does not hold one real plot")
+    plot = plots[0]
+    found = [name.lower() for name in plot.names]
+    if len(found) != len(names) + 1 or any(name.lower() not in written for name, written in zip(names, found[1:])):
+        raise LutError(f"{source} does not hold the saved vectors: {' '.join(found)[:120]}")
+    data = plot.values
     vgs, vds = grid(VGS_STEP), grid(VDS_STEP)
     if data.shape[0] != vgs.size * vds.size:
         raise LutError(f"{source} holds {data.shape[0]} points, the grid has {vgs.size * vds.size}")
+    if not np.isfinite(data).all():
+        raise LutError(f"{source} holds a value that is not finite")
     # the first source of the dc line is the inner loop
     expected_vgs = np.tile(vgs, vds.size)
     expected_vds = np.repeat(vds, vgs.size)
@@ -173,28 +297,6 @@ def parse_sweep(text, names, polarity=1, source=SWEEP):
     # (points, instance, quantity) to (instance, quantity, vgs, vds)
     values = data[:, 3:].reshape(vds.size, vgs.size, -1, len(RAW))
     return values.transpose(2, 3, 1, 0)
-
-
-def rows(lines, width, source):
-    if not lines:
-        raise LutError(f"{source} holds no points")
-    try:
-        data = np.loadtxt(lines, comments=None, ndmin=2)
-        if data.shape[1] == width and np.isfinite(data).all():
-            return data
-    except ValueError:
-        pass
-    # the slow path finds the offending line for the message
-    for count, line in enumerate(lines, 2):
-        fields = line.split()
-        try:
-            if len(fields) != width:
-                raise ValueError(line)
-            for field in fields:
-                ngspice.number(field)
-        except ValueError:
-            raise LutError(f"{source} line {count} does not parse: {line[:120]}") from None
-    raise LutError(f"{source} does not parse")
 
 
 def quantities(values, lengths, finger_width, temp):
@@ -255,7 +357,7 @@ def write(path, arrays):
 
 def sweep(dev, corner="mos_tt", temp=27.0, lengths=(0.13,), finger_width=5.0, rf=False, pre_layout=1, folder="build/lut"):
     folder = Path(folder)
-    name = table_name(dev, corner, temp, rf)
+    name = table_name(dev, corner, temp, finger_width, rf, pre_layout)
     run_folder = folder / "run" / Path(name).stem
     polarity = 1 if dev.endswith("nmos") else -1
     text = deck(dev, corner, temp, lengths, finger_width, rf, pre_layout)
@@ -263,10 +365,17 @@ def sweep(dev, corner="mos_tt", temp=27.0, lengths=(0.13,), finger_width=5.0, rf
     ran_at = ngspice.temperature(log, f"{run_folder}/{ngspice.LOG}")
     if abs(ran_at - temp) > 1e-6:
         raise LutError(f"ngspice in {run_folder} ran at {ran_at:g} C, not {temp:g} C")
-    names = saved(dev, len(lengths) * len(VSB))
+    count = len(lengths) * len(VSB)
+    names = saved(dev, count)
     sweep_path = run_folder / SWEEP
-    values = parse_sweep(sweep_path.read_text(), names, polarity, str(sweep_path))
+    values = parse_sweep(ngspice.read_binary(sweep_path), names, polarity, str(sweep_path))
     arrays = quantities(values, lengths, finger_width, temp)
+    if rf:
+        # under rfmode=1 the operating point leaves out much of the intrinsic charge, which an ac run sees
+        ac_folder = run_folder / AC_FOLDER
+        ngspice.run(ac_folder, ac_deck(dev, corner, temp, lengths, finger_width, pre_layout), outputs=[AC_RAW])
+        plots = ngspice.read_binary(ac_folder / AC_RAW)
+        arrays = corrected(arrays, parse_ac(plots, count, str(ac_folder / AC_RAW)), lengths, finger_width)
     arrays.update(
         l=np.array(lengths, float),
         vsb=np.array(VSB),
@@ -279,6 +388,7 @@ def sweep(dev, corner="mos_tt", temp=27.0, lengths=(0.13,), finger_width=5.0, rf
         pre_layout=np.array(int(pre_layout)),
         finger_width=np.array(float(finger_width)),
         ng=np.array(FINGERS),
+        capacitances=np.array("ac" if rf else "operating point"),
         ngspice_version=np.array(ngspice.version()),
         kit=np.array(str(pdk.kit_root())),
     )
@@ -286,6 +396,10 @@ def sweep(dev, corner="mos_tt", temp=27.0, lengths=(0.13,), finger_width=5.0, rf
 
 
 def main(args):
+    if args.at is not None or args.plot:
+        from chrsize import lut_views
+
+        return lut_views.main(args)
     devices = choose(args.dev, DEVICES, "device")
     listed = lengths(args.l)
     corners = choose(args.corners, CORNERS, "corner")
@@ -323,13 +437,13 @@ def build(runs, lengths, finger_width=5.0, rf=False, pre_layout=1, folder="build
     return results
 
 
-def load(dev, corner="mos_tt", temp=27, rf=False, folder="build/lut", pre_layout=1):
+def load(dev, corner="mos_tt", temp=27, rf=False, folder="build/lut", pre_layout=1, finger_width=5.0):
     if dev not in DEVICES:
         raise LutError(f"unknown device {dev}: choose from {', '.join(DEVICES)}")
     if corner not in CORNERS:
         raise LutError(f"unknown corner {corner}: choose from {', '.join(CORNERS)}")
-    path = Path(folder) / table_name(dev, corner, temp, rf)
-    make = command(dev, corner, temp, rf, pre_layout, folder)
+    path = Path(folder) / table_name(dev, corner, temp, finger_width, rf, pre_layout)
+    make = command(dev, corner, temp, finger_width, rf, pre_layout, folder)
     if not path.is_file():
         raise LutError(f"LUT {path} not found: make it with {make}")
     try:
@@ -338,7 +452,8 @@ def load(dev, corner="mos_tt", temp=27, rf=False, folder="build/lut", pre_layout
     except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile) as error:
         raise LutError(f"LUT {path} is not readable ({error}): make it again with {make}") from None
     table = Table(arrays, str(path))
-    expected = {"dev": dev, "corner": corner, "temp": float(temp), "rf": bool(rf)}
+    expected = {"dev": dev, "corner": corner, "temp": float(temp), "rf": bool(rf), "finger_width": float(finger_width),
+                "ng": FINGERS}
     if rf:
         expected["pre_layout"] = pre_layout
     for key, value in expected.items():
@@ -390,15 +505,67 @@ class Table:
             raise LutError(f"unknown quantity {quantity}: choose from {', '.join(QUANTITIES)}")
         return self.data[quantity]
 
-    def curve(self, quantity, vds, l, vsb=0.0):
-        # interpolation is linear in L between the listed lengths, as in each voltage
+    def neighbours(self, l):
+        # the swept lengths on either side of l, or l itself where it was swept
+        axis = self.axes["l"]
+        l = float(l)
+        if not math.isfinite(l) or l < axis[0] - TOLERANCE or l > axis[-1] + TOLERANCE:
+            raise LutError(f"L {l:g} is outside the table ({axis[0]:g} to {axis[-1]:g})")
+        near = int(np.argmin(np.abs(axis - l)))
+        if abs(axis[near] - l) <= TOLERANCE:
+            return near, None, 0.0
+        index = int(np.searchsorted(axis, l)) - 1
+        short, long = float(axis[index]), float(axis[index + 1])
+        if long / short > LENGTH_RATIO + TOLERANCE:
+            raise LutError(f"L {l:g} um lies between the swept lengths {short:g} and {long:g} um of {self.source}, "
+                           f"{long / short:.3g} times apart, more than the {LENGTH_RATIO:g} that interpolation in L "
+                           "is held to: sweep a length between them")
+        return index, index + 1, math.log(l / short) / math.log(long / short)
+
+    def swept_curve(self, quantity, vds, index, vsb):
         data = self.array(quantity)
         result = np.zeros(self.axes["vgs"].size)
-        for length, length_weight in bracket(self.axes["l"], l, "L"):
-            for body, body_weight in bracket(self.axes["vsb"], vsb, "VSB"):
-                for drain, drain_weight in bracket(self.axes["vds"], vds, "VDS"):
-                    result = result + length_weight * body_weight * drain_weight * data[length, body, :, drain]
+        for body, body_weight in bracket(self.axes["vsb"], vsb, "VSB"):
+            for drain, drain_weight in bracket(self.axes["vds"], vds, "VDS"):
+                result = result + body_weight * drain_weight * data[index, body, :, drain]
         return result
+
+    def curve(self, quantity, vds, l, vsb=0.0):
+        # between two swept lengths the curves are taken at the same VGS - VTH, with VTH interpolated in
+        # log L, and each positive quantity is interpolated in log L as a power of L, which follows
+        # ID/W ~ 1/L, Cgg/W ~ L and fT ~ 1/L^2 where linear interpolation in L misses by several percent
+        short, long, fraction = self.neighbours(l)
+        if long is None:
+            return self.swept_curve(quantity, vds, short, vsb)
+        vgs = self.axes["vgs"]
+        ends = []
+        thresholds = [self.swept_curve("vth", vds, index, vsb) for index in (short, long)]
+        threshold = thresholds[0] + fraction * (thresholds[1] - thresholds[0])
+        for index, own in zip((short, long), thresholds):
+            values = self.swept_curve(quantity, vds, index, vsb)
+            ends.append(np.interp(np.clip(vgs - threshold + own, vgs[0], vgs[-1]), vgs, values))
+        low, high = ends
+        with np.errstate(divide="ignore", invalid="ignore"):
+            positive = (low > 0) & (high > 0)
+            power = np.exp(np.log(np.where(positive, low, 1.0)) * (1 - fraction)
+                           + np.log(np.where(positive, high, 1.0)) * fraction)
+        return np.where(positive, power, low + fraction * (high - low))
+
+    def between_lengths(self, quantity, gm_id, l, vds, vsb):
+        # at one gm/ID the device sits at nearly the same inversion level at every length, so each swept
+        # length is read there and the two values are interpolated in log L
+        short, long, fraction = self.neighbours(l)
+        ends = []
+        for index in (short, long):
+            length = float(self.axes["l"][index])
+            vgs = self.vgs_at("gm_id", gm_id, vds, length, vsb)
+            ends.append((vgs, vgs if quantity == "vgs" else self.lookup(quantity, vgs, vds, length, vsb)))
+        (vgs_low, low), (vgs_high, high) = ends
+        if quantity == "vgs":
+            return vgs_low + fraction * (vgs_high - vgs_low)
+        if low > 0 and high > 0:
+            return float(math.exp(math.log(low) * (1 - fraction) + math.log(high) * fraction))
+        return float(low + fraction * (high - low))
 
     def lookup(self, quantity, vgs, vds, l, vsb=0.0):
         curve = self.curve(quantity, vds, l, vsb)
@@ -441,5 +608,9 @@ class Table:
         return self.at_gm_id("id_w", gm_id, l, vds, vsb)
 
     def at_gm_id(self, quantity, gm_id, l, vds, vsb=0.0):
+        if quantity != "vgs":
+            self.array(quantity)
+        if self.neighbours(l)[1] is not None:
+            return self.between_lengths(quantity, gm_id, l, vds, vsb)
         vgs = self.vgs_at("gm_id", gm_id, vds, l, vsb)
-        return self.lookup(quantity, vgs, vds, l, vsb)
+        return vgs if quantity == "vgs" else self.lookup(quantity, vgs, vds, l, vsb)

@@ -7,7 +7,10 @@ import re
 import shutil
 import subprocess
 import threading
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from chrsize import pdk
 
@@ -33,6 +36,11 @@ PROGRESS = re.compile(rf"Reference value\s*:\s*({NUMBER})")
 RUNNING = set()
 RUNNING_LOCK = threading.Lock()
 STOPPING = threading.Event()
+# raw-file header fields as ngspice writes them, by their lower-case key
+FIELDS = {"title": "Title", "plotname": "Plotname", "flags": "Flags", "no. variables": "No. Variables",
+          "no. points": "No. Points", "variables": "Variables"}
+# fields that ngspice may write and the reader passes over
+PASSED = ("date", "command", "option", "dimensions")
 
 
 class SimulationError(pdk.KitError):
@@ -221,3 +229,131 @@ def version():
     if result.returncode != 0 or not found:
         raise SimulationError(f"ngspice -v gave no version: {result.stdout.strip() or result.stderr.strip()}")
     return found.group(0)
+
+
+@dataclass
+class Plot:
+    title: str
+    name: str
+    flags: str
+    names: list
+    values: np.ndarray
+
+    def vector(self, name):
+        if name not in self.names:
+            raise SimulationError(f"plot {self.name} holds no vector {name}")
+        return self.values[:, self.names.index(name)]
+
+
+def read_binary(path):
+    # the plots of an ngspice binary raw file, one after another as 'set appendwrite' leaves them
+    try:
+        content = Path(path).read_bytes()
+    except FileNotFoundError:
+        raise SimulationError(f"raw file {path} not found") from None
+    except OSError as error:
+        raise SimulationError(f"raw file {path} cannot be read: {error.strerror or error}") from None
+    if not content:
+        raise SimulationError(f"raw file {path} is empty")
+    plots = []
+    position = 0
+    while position < len(content):
+        try:
+            fields, start = raw_header(content, position)
+        except ValueError as error:
+            if plots:
+                raise SimulationError(f"raw file {path}: the {len(content) - position} bytes after plot {len(plots)} "
+                                      f"do not form a plot ({error})") from None
+            raise SimulationError(f"raw file {path} {error}") from None
+        points, count = fields["no. points"], fields["no. variables"]
+        # a complex plot writes every value as a real and an imaginary double, the real scale too
+        kind = np.dtype("<c16" if fields["flags"] == "complex" else "<f8")
+        size = points * count * kind.itemsize
+        if len(content) - start < size:
+            raise SimulationError(f"raw file {path} plot {len(plots) + 1} has {len(content) - start} bytes in its "
+                                  f"Binary: section, its header gives {points} points by {count} variables, "
+                                  f"{size} bytes of {fields['flags']} values")
+        values = np.frombuffer(content, kind, points * count, start).reshape(points, count)
+        plots.append(Plot(fields.get("title", ""), fields.get("plotname", ""), fields["flags"], fields["variables"],
+                          values.astype(np.complex128 if kind.kind == "c" else np.float64)))
+        position = start + size
+    return plots
+
+
+def raw_line(content, position):
+    end = content.find(b"\n", position)
+    if end < 0:
+        raise ValueError("ends inside a header")
+    return content[position:end].decode(errors="replace").rstrip("\r"), end + 1
+
+
+def raw_header(content, position):
+    # the header's fields by lower-case key, and where its Binary: section starts
+    fields = {}
+    while True:
+        line, position = raw_line(content, position)
+        key, colon, value = line.partition(":")
+        key, value = key.strip().lower(), value.strip()
+        if key == "binary" and colon and not value:
+            break
+        if key == "values" and colon:
+            raise ValueError("holds an ASCII Values: section, not a Binary: one")
+        if not colon or (key not in FIELDS and key not in PASSED):
+            raise ValueError(f"has a header line that is no raw-file field: {line.strip()[:60]!r}")
+        if key in PASSED:
+            continue
+        # a field given twice means that a plot's Binary: line went missing
+        if key in fields:
+            raise ValueError(f"header gives {FIELDS[key]} twice")
+        if key in ("no. variables", "no. points"):
+            if not re.fullmatch(r"\d+", value):
+                raise ValueError(f"header gives {FIELDS[key]} as {value!r}, not a count")
+            fields[key] = int(value)
+        elif key == "flags":
+            fields[key] = raw_flags(value)
+        elif key == "variables":
+            if "no. variables" not in fields:
+                raise ValueError("header lacks No. Variables before its variable list")
+            fields[key], position = raw_variables(content, position, fields["no. variables"], value)
+        else:
+            fields[key] = value
+    missing = [FIELDS[key] for key in ("no. variables", "no. points", "flags") if key not in fields]
+    if "variables" not in fields:
+        missing.append("the variable list")
+    if missing:
+        raise ValueError(f"header lacks {', '.join(missing)}")
+    if fields["no. variables"] == 0:
+        raise ValueError("header gives no variables")
+    return fields, position
+
+
+def raw_flags(value):
+    words = value.lower().split()
+    for word in words:
+        # unpadded vectors may stop short of the plot's length, and nothing in the file says where
+        if word == "unpadded":
+            raise ValueError("header gives the flag unpadded, whose vectors may differ in length")
+        if word not in ("real", "complex", "padded"):
+            raise ValueError(f"header gives the unknown flag {word}")
+    kinds = [word for word in words if word in ("real", "complex")]
+    if len(kinds) != 1:
+        raise ValueError(f"header flags {value!r} give neither real nor complex alone")
+    return kinds[0]
+
+
+def raw_variables(content, position, count, first):
+    # one line a variable, as index, name and type; the first may stand on the Variables: line itself
+    names = []
+    for index in range(count):
+        if index == 0 and first:
+            line = first
+        else:
+            try:
+                line, position = raw_line(content, position)
+            except ValueError:
+                raise ValueError(f"ends inside its variable list, after {index} of {count}") from None
+        words = line.split()
+        if len(words) < 3 or words[0] != str(index):
+            raise ValueError(f"variable list line {index + 1} does not parse: {line.strip()[:60]!r}")
+        names.append(words[1])
+    return names, position

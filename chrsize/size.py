@@ -269,19 +269,15 @@ class Tables:
             make = "make lut"
             if Path(self.folder).resolve() != Path(LUT_FOLDER).resolve():
                 make += f", or for {self.folder} {lut_command(self.spec, kind, corner, rf, self.folder)}"
-            path = Path(self.folder) / lut.table_name(device, settings["mos"], settings["temp"], rf)
+            finger = self.spec["sizing"]["finger_width"][kind]
+            path = Path(self.folder) / lut.table_name(device, settings["mos"], settings["temp"], finger, rf)
             try:
-                table = lut.load(device, corner=settings["mos"], temp=settings["temp"], rf=rf, folder=self.folder)
+                table = lut.load(device, corner=settings["mos"], temp=settings["temp"], rf=rf, folder=self.folder,
+                                 finger_width=finger)
             except lut.LutError as error:
                 reason = "does not exist" if not path.is_file() else f"is not usable ({error})"
                 raise SizingError(f"the sizing needs the table {path}, which {reason}: run {make}") from None
-            finger = float(table.metadata["finger_width"])
-            wanted = self.spec["sizing"]["finger_width"][kind]
-            if abs(finger - wanted) > 1e-9:
-                raise SizingError(f"the table of {device} at {settings['mos']} was swept with {finger:g} um fingers, "
-                                  f"the sizing uses {wanted:g} um: run {make}")
-            # lengths between the swept ones are interpolated linearly, which misses by several percent
-            # near the shortest length
+            # the sizing reads its lengths where they were swept, without the interpolation error in L
             swept = table.axes["l"]
             for length in table_lengths(self.spec, kind):
                 if not np.any(np.abs(swept - length) < 1e-9):
@@ -839,10 +835,11 @@ def headroom_rows(point, margin):
     return rows
 
 
-# admittances from an ac run: under rfmode=1 the operating point, and so the tables, leave out about
-# 40 percent of the gate capacitance at L 0.13 um, so the signal devices take the charge that an ac run
-# of each device at its bias sees. The same run gives the conductance that the gate resistance and the
-# channel's delay add, which grows as f^2, and a noise run at the spot frequency gives the noise current
+# admittances from an ac run: the tables hold a reciprocal set of capacitances, without the
+# transcapacitance Cdg of about twice Cgd, which moves the predicted S11 by more than 1 dB, so the signal
+# devices take the full matrix that an ac run of each device at its bias sees. The same run gives the
+# conductance that the gate resistance and the channel's delay add, which grows as f^2, and a noise run
+# at the spot frequency gives the noise current
 # of each device's drain and gate with its terminals held: channel, induced gate, gate and bulk
 # resistance noise together, as ngspice's breakdown counts them for the device.
 

@@ -288,44 +288,69 @@ Tracking of the sizing model
 ============================
 
 ``chrsize size lna`` predicts the figures from a small-signal model built on
-the lookup tables and on an ac and noise run of each signal device. At tt its
-predictions and the simulated figures of the run above compare as follows.
+the lookup tables and on an ac and noise run of each signal device. Each cell
+below gives the prediction and then the simulated figure of the ac, sp and
+noise benches on the committed design, at each sign-off corner, as
+``python3 -m pytest -q tests/test_tracking.py`` computed them on tables and a
+netlist that it builds itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain (dB)
+     - NF (dB)
+     - largest S11 (dB)
+     - supply current (mA)
+     - -3 dB edge (GHz)
+   * - tt
+     - 17.23 / 17.04
+     - 4.88 / 4.79
+     - -12.71 / -12.71
+     - 11.02 / 10.89
+     - 6.73 / 6.67
+   * - slow_hot
+     - 15.86 / 15.67
+     - 5.73 / 5.66
+     - -12.82 / -12.81
+     - 10.19 / 10.08
+     - 5.97 / 5.92
+   * - fast_cold
+     - 17.69 / 17.47
+     - 4.07 / 4.00
+     - -12.29 / -12.31
+     - 11.71 / 11.54
+     - 7.52 / 7.45
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - predicted
-     - simulated
-     - difference
-     - band held by the test
-   * - gain at 5.2 GHz (dB)
-     - 17.23
-     - 17.04
-     - 0.19 dB
+     - largest difference over the corners
+     - band held by the test at every corner
+   * - gain at 5.2 GHz
+     - 0.22 dB at fast_cold
      - 1 dB
-   * - NF at 5.2 GHz (dB)
-     - 4.87
-     - 4.79
+   * - NF at 5.2 GHz
      - 0.08 dB
      - 1 dB
-   * - largest S11 (dB)
-     - -12.71
-     - -12.71
-     - 0.00 dB
+   * - largest S11
+     - 0.02 dB at fast_cold
      - 2 dB
-   * - supply current (mA)
-     - 11.02
-     - 10.89
-     - 1.2 percent
+   * - supply current
+     - 1.4 percent at fast_cold
      - 2 percent
-   * - -3 dB edge (GHz)
-     - 6.73
-     - 6.67
-     - 0.06 GHz
-     - not held
+   * - -3 dB edge
+     - 0.062 GHz at fast_cold
+     - 0.12 GHz
 
-The signal-path devices agree with ngspice's operating point within 1.5
+The prediction reads high at every corner, by 0.19 to 0.22 dB in gain and by
+0.05 to 0.06 GHz in the edge. The edge band is about twice the largest
+difference. Halving or doubling the capacitance of any one signal device in
+the model, where the other bands let it through, moved the edge's difference
+by at least 0.135 GHz, so the edge band catches it.
+
+At tt the signal-path devices agree with ngspice's operating point within 1.6
 percent in gm/ID and within 2.6 percent in current density.
 
 .. list-table::
@@ -372,12 +397,84 @@ percent in gm/ID and within 2.6 percent in current density.
      - 40.2
      - 39.2
 
-Each predicted excess noise factor of at least 0.1 lies within a ratio of 1.6
-of the .noise breakdown, the furthest being M1 (0.200 against 0.181).
+The test holds gm/ID and current density to 3 percent at each corner. At
+fast_cold M7's density misses that band, 43.76 uA/um predicted against
+42.44 uA/um simulated (3.1 percent high), and the test keeps the case as an
+expected failure.
 
-tests/test_tracking.py holds the predictions to these bands at tt, with
-3 percent on gm/ID and on current density, on tables and a netlist that it
-builds itself. The lookup tables take their capacitances from the PSP
-operating point, which with rfmode=1 leaves out about 40 percent of the gate
-capacitance at L 0.13 um, so the sizing measures each signal device's
-capacitances with an ac run instead. The edge is printed but holds no band.
+Each predicted excess noise factor of at least 0.1 lies within a ratio of 1.6
+of the .noise breakdown at every corner. The ratios lie between 0.89 and 1.04,
+the furthest at tt being M1 (0.200 against 0.181).
+
+The RF tables carry the capacitances of an ac run (Lookup tables below), and
+their Cgg and Cgd of M1, M2 and M6 agree with the sizing's own ac run within
+0.4 percent at all three corners. A table holds a reciprocal set, though,
+without the transcapacitance Cdg, which for these devices is about 1.9 times
+Cgd. With the tables' capacitances in place of the run's, the predicted S11
+moves by 1.2 to 1.3 dB at every corner, while gain and NF move by less than
+0.07 dB and the edge by less than 0.02 GHz. The run also gives the loss of the
+gate resistance and the channel delay, and each device's terminal noise, which
+the tables do not hold, so the sizing keeps its run.
+
+Lookup tables
+=============
+
+The lookup tables of ``chrsize lut`` agree with a direct ngspice operating
+point of the same unit at a swept length, and between two swept lengths they
+hold the band below. The figures are those that
+``python3 -m pytest -q -s tests/test_lut.py -k between`` printed, on tables of
+the 5 um unit at 0.13, 0.2 and 0.4 um, mos_tt and 27 C, at VDS 0.625 V and
+VSB 0.075 V. Each error is the table's value over ngspice's, less one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lookup
+     - L (um)
+     - ID/W nmos / pmos (%)
+     - gm/ID nmos / pmos (%)
+     - fT nmos / pmos (%)
+     - Cgg nmos / pmos (%)
+   * - at VGS 0.6125 V
+     - 0.165
+     - -2.1 / +5.3
+     - +1.2 / +0.3
+     - -2.3 / +4.4
+     - +0.4 / -0.3
+   * - at VGS 0.6125 V
+     - 0.3
+     - -5.2 / +0.9
+     - +2.2 / +0.8
+     - -4.3 / +0.2
+     - +0.4 / +0.1
+   * - at gm/ID 10
+     - 0.165
+     - -2.8 / +5.2
+     - -1.1 / -0.1
+     - -2.7 / +4.4
+     - +0.4 / -0.2
+   * - at gm/ID 10
+     - 0.3
+     - -7.1 / +0.5
+     - -2.3 / -0.6
+     - -6.0 / +0.1
+     - +0.4 / +0.1
+   * - band held by the test
+     -
+     - 8
+     - 3
+     - 7
+     - 1
+
+At gm/ID 10 the unit is biased at the VGS that the table gives, and the gm/ID
+column is the one that ngspice then reads. Interpolation linear in L at a
+fixed VGS, which the tables used before, missed at L 0.165 um by 4.4 percent
+in ID/W and 3.1 percent in gm/ID on the nmos and by 9.8 percent in ID/W and
+20 percent in fT on the pmos. Neighbours more than 2 times apart are refused,
+so the band applies to every length that a lookup answers. The sizing reads
+its devices at swept lengths only.
+
+The RF tables' capacitances and fT agree with an ac run of the same unit at
+100 MHz within 1 percent at VGS 0.575, 0.7125 and 0.4375 V (VDS 0.45, 0.625 and
+0.85 V, VSB 0.1, 0 and 0.3 V), three points off the ac run's own grid, where
+the test holds them to 3 percent.

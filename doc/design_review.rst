@@ -697,3 +697,81 @@ circuit. No limit was eased.
        pending row, the hint names ``make lut``, and ``chrsize sim`` prints
        its expected run time and the progress of each trnoise run.
      - tests/test_pdk.py, tests/test_size_lna.py and tests/test_sim.py.
+
+Review of the lookup tables
+===========================
+
+A review of main at c5afbc5 compared the lookup tables with direct ngspice
+operating points of single devices and tried ``chrsize lut`` as a designer
+would. Its findings changed the tool, the tables and the documents, not the
+circuit, and the committed sizes came out unchanged. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test, run or pending row
+   * - K1
+     - ``make lut`` swept the nmos at L 0.13 and 1.0 um only, so a lookup a
+       little above 0.13 um interpolated across a ratio of 7.7 without a word
+       and missed a direct operating point by -27.6 percent in ID/W.
+     - serious
+     - ``make lut`` sweeps both kinds at 0.13, 0.2, 0.4 and 1.0 um, and a
+       lookup between neighbours more than 2 times apart raises LutError
+       naming the gap.
+     - tests/test_lut.py, ``make -n lut`` for both kinds, and lengths just
+       inside and just past the ratio.
+   * - K2
+     - Interpolation linear in L at a fixed VGS missed between 0.13 and
+       0.2 um by up to 5 percent in ID/W and 3.6 percent in gm/ID on the
+       nmos, and by 20 percent in fT on the pmos.
+     - serious
+     - Between swept lengths the lookup reads both neighbours at the same
+       VGS - VTH, or at the same gm/ID, and interpolates in log L. The LNA
+       datasheet states the band.
+     - tests/test_lut.py against direct operating points at L 0.165 and
+       0.3 um, at a VGS and at gm/ID 10, for both kinds.
+   * - K3
+     - ``chrsize lut --dev sg13_lv_nmos --l 0.13,0.2,0.4`` wrote a 5 um table
+       over the 3.24 um table that ``make lut`` had made, and the sizing then
+       refused it.
+     - serious
+     - A table is named by device, corner, temperature, finger width,
+       finger count and model.
+     - tests/test_lut.py, a 3.24 um sweep into a folder that holds a 5 um
+       table, which stays as it was.
+   * - K4
+     - Under rfmode=1 the operating point left out about 40 percent of the
+       gate capacitance at L 0.13 um, so an RF table's fT read high by about
+       as much.
+     - serious
+     - The RF tables take their capacitances from an ac run of the unit at
+       100 MHz. The sizing keeps its own run of each signal device, which
+       also gives the transcapacitance, the loss and the noise.
+     - tests/test_lut.py, at three points within 3 percent of an ac run.
+       The pending row ``chrsize:lut:capacitance`` is closed.
+   * - K5
+     - The sizing's tracking band was held at tt only.
+     - minor
+     - tests/test_tracking.py holds gain, NF, S11, current and the edge at
+       tt, slow_hot and fast_cold.
+     - tests/test_tracking.py. M7's current density at fast_cold misses its
+       3 percent band by 0.1 percent and stays in as an expected failure.
+   * - K6
+     - The tables could be read only from Python. No command printed a point
+       or drew the curves.
+     - minor
+     - ``chrsize lut --at`` prints a point and ``chrsize lut --plot`` draws
+       gm/ID, fT and gm/gds charts, one curve per length.
+     - tests/test_lut_views.py.
+   * - K7
+     - ``chrsize lut`` took 1.06 to 1.13 times as long as one plain ngspice
+       deck of the same points.
+     - minor
+     - ngspice writes the sweep as a binary raw file, which numpy reads
+       whole. scripts/lut_benchmark.py times both in one run.
+     - The ratio in the README, section Runs.

@@ -1,5 +1,7 @@
 import os
+import re
 
+import numpy as np
 import pytest
 
 from chrsize import ngspice, pdk
@@ -193,3 +195,178 @@ def test_pool_kills_the_other_runs_when_one_fails(tmp_path):
         long.result()
     assert not ngspice.STOPPING.is_set()
     assert "ratio" in ngspice.run(tmp_path / "after", DIVIDER)
+
+
+RAW_DECK = """raw files
+v1 a 0 dc 1 ac 1
+r1 a b 1k
+r2 b 0 3k
+c1 b 0 1p
+.control
+set num_threads=1
+set filetype=binary
+set width=200
+option numdgt=12
+dc v1 0 1.2 0.3
+print v(a) v(b) i(v1)
+write dc.raw v(a) v(b) i(v1)
+write both.raw v(a) v(b) i(v1)
+ac lin 1 1e8 1e8
+print frequency v(b) i(v1)
+write ac.raw v(b) i(v1)
+set appendwrite
+write both.raw v(b) i(v1)
+.endc
+.end
+"""
+COMPLEX = re.compile(rf"^(\S+) = ({ngspice.NUMBER}),({ngspice.NUMBER})$")
+
+
+@pytest.fixture(scope="module")
+def raw_files(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("raw")
+    text = ngspice.run(folder, RAW_DECK, outputs=["dc.raw", "ac.raw", "both.raw"])
+    return folder, printed_table(text), printed_complex(text)
+
+
+def printed_table(text):
+    # the columns of the one table that print gives for the dc sweep, named as the raw file names them
+    lines = text.splitlines()
+    header = [line.split() for line in lines if line.startswith("Index")]
+    assert len(header) == 1
+    names = ["v(v-sweep)" if name == "v-sweep" else name for name in header[0][1:]]
+    rows = [[float(field) for field in line.split()[1:]] for line in lines if re.match(r"^\d+\t", line)]
+    assert len(rows) == 5
+    return dict(zip(names, np.array(rows).T))
+
+
+def printed_complex(text):
+    found = {}
+    for line in text.splitlines():
+        if match := COMPLEX.match(line.strip()):
+            found[match.group(1)] = complex(float(match.group(2)), float(match.group(3)))
+    assert set(found) == {"frequency", "v(b)", "i(v1)"}
+    return found
+
+
+def test_binary_dc_sweep_matches_print(raw_files):
+    folder, table, _ = raw_files
+    [plot] = ngspice.read_binary(folder / "dc.raw")
+    assert plot.title == "raw files"
+    assert plot.name == "DC transfer characteristic"
+    assert plot.flags == "real"
+    assert plot.names == ["v(v-sweep)", "v(a)", "v(b)", "i(v1)"]
+    assert plot.values.dtype == np.float64
+    assert plot.values.shape == (5, 4)
+    for name, column in table.items():
+        assert plot.vector(name) == pytest.approx(column, rel=1e-10, abs=1e-20)
+    assert plot.vector("v(a)") == pytest.approx([0, 0.3, 0.6, 0.9, 1.2])
+
+
+def test_binary_ac_point_matches_print(raw_files):
+    folder, _, printed = raw_files
+    [plot] = ngspice.read_binary(folder / "ac.raw")
+    assert plot.name == "AC Analysis"
+    assert plot.flags == "complex"
+    assert plot.names == ["frequency", "v(b)", "i(v1)"]
+    assert plot.values.dtype == np.complex128
+    assert plot.values.shape == (1, 3)
+    assert plot.values[0, 0] == 1e8
+    for name, value in printed.items():
+        assert plot.vector(name)[0] == pytest.approx(value, rel=1e-10)
+    assert plot.vector("v(b)")[0].imag < 0
+
+
+def test_binary_appended_plots(raw_files):
+    folder, table, printed = raw_files
+    dc, ac = ngspice.read_binary(folder / "both.raw")
+    assert (dc.name, dc.flags, ac.name, ac.flags) == ("DC transfer characteristic", "real", "AC Analysis", "complex")
+    assert np.array_equal(dc.values, ngspice.read_binary(folder / "dc.raw")[0].values)
+    assert np.array_equal(ac.values, ngspice.read_binary(folder / "ac.raw")[0].values)
+    assert dc.vector("i(v1)") == pytest.approx(table["i(v1)"], rel=1e-10, abs=1e-20)
+    assert ac.vector("i(v1)")[0] == pytest.approx(printed["i(v1)"], rel=1e-10)
+
+
+def test_binary_unknown_vector_fails(raw_files):
+    folder, _, _ = raw_files
+    [plot] = ngspice.read_binary(folder / "dc.raw")
+    with pytest.raises(ngspice.SimulationError, match="no vector v\\(c\\)"):
+        plot.vector("v(c)")
+
+
+@pytest.mark.parametrize(
+    "source, cut, message",
+    [
+        ("dc.raw", 8, "plot 1 has 152 bytes in its Binary: section, its header gives 5 points by 4 variables, "
+                      "160 bytes of real values"),
+        ("both.raw", 1, "plot 2 has 47 bytes in its Binary: section, its header gives 1 points by 3 variables, "
+                        "48 bytes of complex values"),
+        ("ac.raw", 200, "ends inside"),
+    ],
+)
+def test_truncated_binary_fails(raw_files, tmp_path, source, cut, message):
+    folder, _, _ = raw_files
+    content = (folder / source).read_bytes()
+    path = tmp_path / source
+    path.write_bytes(content[:-cut])
+    with pytest.raises(ngspice.SimulationError, match=re.escape(message)) as caught:
+        ngspice.read_binary(path)
+    assert str(path) in str(caught.value)
+    assert "\n" not in str(caught.value)
+
+
+def without_line(start):
+    def edit(content):
+        begin = content.index(start)
+        return content[:begin] + content[content.index(b"\n", begin) + 1:]
+    return edit
+
+
+def replaced(old, new):
+    def edit(content):
+        assert old in content
+        return content.replace(old, new, 1)
+    return edit
+
+
+def without_variables(content):
+    return content[:content.index(b"\nVariables:\n") + 1] + content[content.index(b"Binary:\n"):]
+
+
+@pytest.mark.parametrize(
+    "edit, message",
+    [
+        (without_line(b"No. Variables:"), "header lacks No. Variables"),
+        (without_line(b"No. Points:"), "header lacks No. Points"),
+        (without_line(b"Flags:"), "header lacks Flags"),
+        (without_variables, "header lacks the variable list"),
+        (replaced(b"Flags: real", b"Flags: reel"), "unknown flag reel"),
+        (replaced(b"Flags: real", b"Flags: real unpadded"), "unpadded"),
+        (replaced(b"No. Points: 5", b"No. Points: five"), "No. Points as 'five', not a count"),
+        (replaced(b"\t2\tv(b)\tvoltage", b"\t7\tv(b)\tvoltage"), "variable list line 3 does not parse"),
+        (replaced(b"Plotname:", b"Plot name:"), "no raw-file field: 'Plot name: DC transfer characteristic'"),
+        (replaced(b"Binary:", b"Values:"), "ASCII Values: section"),
+        (lambda content: content + b"\x00" * 16, "the 16 bytes after plot 1 do not form a plot (ends inside a header)"),
+        (lambda content: content + content[:content.index(b"Binary:")],
+         "bytes after plot 1 do not form a plot (ends inside a header)"),
+        (lambda content: content + b"Title: stray\nFlags: real\nBinary:\n",
+         "bytes after plot 1 do not form a plot (header lacks No. Variables, No. Points, the variable list)"),
+    ],
+)
+def test_garbled_binary_fails(raw_files, tmp_path, edit, message):
+    folder, _, _ = raw_files
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(edit((folder / "dc.raw").read_bytes()))
+    with pytest.raises(ngspice.SimulationError, match=re.escape(message)) as caught:
+        ngspice.read_binary(path)
+    assert str(path) in str(caught.value)
+    assert "\n" not in str(caught.value)
+
+
+def test_missing_binary_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="not found") as caught:
+        ngspice.read_binary(tmp_path / "nosuch.raw")
+    assert str(tmp_path / "nosuch.raw") in str(caught.value)
+    (tmp_path / "empty.raw").write_bytes(b"")
+    with pytest.raises(ngspice.SimulationError, match="is empty"):
+        ngspice.read_binary(tmp_path / "empty.raw")

@@ -196,7 +196,7 @@ def test_periodogram_of_white_samples():
     samples = np.random.default_rng(5).normal(0.0, 2e-3, 144 * 500)
     frequency, density = post.periodogram(samples, step, 144)
     assert frequency[1] == pytest.approx(1 / (500 * step))
-    assert density[1:-1].mean() == pytest.approx(2 * (2e-3) ** 2 * step, rel=0.02)
+    assert density[1:-1].mean() == pytest.approx(2 * (2e-3) ** 2 * step, rel=0.02, abs=0)
 
 
 def test_trnoise_difference_takes_the_interpolation_shape():

@@ -288,7 +288,7 @@ NOISE = {
 
 def test_contributions_group_parts_under_their_total(tmp_path):
     shares = sim.contributions(noise_raw(tmp_path, NOISE))
-    assert shares == pytest.approx({"xm1": 4e-18, "xm10": 16e-18, "rsource": 4e-18})
+    assert shares == pytest.approx({"xm1": 4e-18, "xm10": 16e-18, "rsource": 4e-18}, abs=0)
 
 
 def test_contributions_without_the_source_fail(tmp_path):

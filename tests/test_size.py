@@ -145,9 +145,10 @@ def test_capacitance_matrix_holds_charge():
     assert np.allclose(matrix.sum(axis=0), 0.0, atol=1e-28)
     assert np.allclose(matrix.sum(axis=1), 0.0, atol=1e-28)
     # rows and columns d, g, s, b
-    assert matrix[1, 1] == pytest.approx(28e-15)
-    assert matrix[0, 1] == pytest.approx(-5e-15)
-    assert matrix[2, 3] == pytest.approx(-9e-15)
+    # abs=0, because approx's default absolute tolerance of 1e-12 would pass any femtofarad value
+    assert matrix[1, 1] == pytest.approx(28e-15, abs=0)
+    assert matrix[0, 1] == pytest.approx(-5e-15, abs=0)
+    assert matrix[2, 3] == pytest.approx(-9e-15, abs=0)
 
 
 @pytest.mark.parametrize("value, inside", [(0.0199, False), (0.0201, True), (0.0299, True), (0.0301, False)])
@@ -369,7 +370,7 @@ def toy_table():
     arrays["id_w"] = np.broadcast_to(density, shape).copy()
     arrays.update(l=np.array([0.13]), vsb=vsb, vgs=vgs, vds=vds, dev=np.array("sg13_lv_nmos"),
                   corner=np.array("mos_tt"), temp=np.array(27.0), rf=np.array(True), pre_layout=np.array(1),
-                  finger_width=np.array(2.6), ng=np.array(2), ngspice_version=np.array("toy"), kit=np.array("toy"))
+                  finger_width=np.array(2.6), ng=np.array(2), capacitances=np.array("operating point"), ngspice_version=np.array("toy"), kit=np.array("toy"))
     return lut.Table(arrays, "toy")
 
 
@@ -401,7 +402,7 @@ def test_rppd_length_round_trip():
 
 def test_cmim_side_round_trip():
     side = passives.cmim_side(2e-12)
-    assert passives.cmim_capacitance(side, side) == pytest.approx(2e-12, rel=1e-3)
+    assert passives.cmim_capacitance(side, side) == pytest.approx(2e-12, rel=1e-3, abs=0)
 
 
 def test_unknown_passive_corner():

@@ -144,16 +144,20 @@ def measured_tt(tables):
     return point, size.measured_admittances(point, design, spec)
 
 
-def test_ac_run_sees_more_gate_charge_than_the_operating_point(measured_tt):
+def test_ac_run_matches_the_rf_tables_and_adds_the_transcapacitance(measured_tt):
+    # the RF tables' capacitances come from an ac run too, but as a reciprocal set without Cdg
     point, measured = measured_tt
     for name in size.SIGNAL_DEVICES:
         charge = measured[name]["capacitance"]
+        table = point["devices"][name]["capacitance"]
         # rows and columns d, g, s, b; a terminal's own charge is positive and the charge is conserved
         assert np.all(np.diag(charge) > 0), name
         assert np.abs(charge.sum(axis=0)).max() < 0.02 * charge[1, 1], name
         assert measured[name]["loss"][1, 1] > 0, name
-    gate = measured["M2"]["capacitance"][1, 1]
-    assert gate > 1.2 * point["devices"]["M2"]["capacitance"][1, 1]
+        # as ratios, because pytest.approx would let femtofarads pass on its absolute tolerance
+        assert charge[1, 1] / table[1, 1] == pytest.approx(1, rel=0.01), name
+        assert charge[1, 0] / table[1, 0] == pytest.approx(1, rel=0.01), name
+        assert charge[0, 1] < 1.5 * charge[1, 0] < 0, name
 
 
 def test_noise_run_holds_the_tables_channel_noise_and_a_small_gate_noise(measured_tt):

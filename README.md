@@ -149,13 +149,12 @@ M6, M8, M1, M2 and M7 within 0.1 percent and its V(z) within 1 mV. It fails
 when that takes more than 20 steps.
 
 It then solves the DC operating point at each sign-off corner from that
-corner's tables, rppd and cap_cmim values and supply. Under rfmode=1 the
-tables' operating-point capacitances leave out about 40 percent of the gate
-capacitance at L 0.13 um, so a short ngspice run at each corner holds each
-signal device's terminals on voltage sources at its bias. Its ac runs at 5.2
-GHz and at a hundredth of that give the device's capacitance matrix and the
-conductance that grows as f^2, and its .noise run at 5.2 GHz gives the noise
-current at the drain and at the gate.
+corner's tables, rppd and cap_cmim values and supply. A short ngspice run at
+each corner then holds each signal device's terminals on voltage sources at
+its bias. Its ac runs at 5.2 GHz and at a hundredth of that give the device's
+full capacitance matrix, transcapacitances included, which the tables'
+reciprocal set lacks, and the conductance that grows as f^2. Its .noise run at
+5.2 GHz gives the noise current at the drain and at the gate.
 
 A small-signal model of the signal path then predicts gain, NF, S11, the -3 dB
 edge and the supply current. It holds the nodes in, g6, g8, gb, g1, x, g2, g3,
@@ -186,8 +185,7 @@ input conductance at 5.8 GHz leaves `input_window` (21 to 28 mS) at any of the
 three corners, when the input capacitance with the reserve exceeds the budget
 at either end of the window at 2 or 5.8 GHz, when a device keeps less than
 VDsat + 0.1 V at any of the three corners, or when MS2 sinks less than five
-times the current of MS3. A missing
-table, or one swept with another finger width or without a length that the
+times the current of MS3. A missing table, or one without a length that the
 specification uses, stops it with the `chrsize lut` command that makes the
 table. A missing or garbled specification, an M8 current not below M6's and an
 unknown block stop it with a message.
@@ -203,13 +201,14 @@ reproduce exactly, the sized operating point at tt to the specification's
 currents within 0.5 percent, and the sizing's operating point to ngspice's .op
 of the exported netlist within 10 mV on the node voltages of its table and 2
 percent on the supply current, at tt and slow_hot. tests/test_tracking.py
-holds the predictions at tt to the benches, on tables and a netlist that it
-builds itself, within the bands that LNA datasheet (doc/datasheet.rst,
-Tracking of the sizing model) states. It holds gain, NF, S11 and the supply
-current, each signal device's gm/ID and current density against ngspice's
-operating point, and the excess noise factor of each source of at least 0.1
-against the .noise breakdown, where M6 and M8 must be among those sources. The
-edge is not held.
+holds the predictions at tt, slow_hot and fast_cold to the benches, on tables
+and a netlist that it builds itself, within the bands that LNA datasheet
+(doc/datasheet.rst, Tracking of the sizing model) states. It holds gain, NF,
+S11, the supply current and the -3 dB edge, each signal device's gm/ID and
+current density against ngspice's operating point, and the excess noise
+factor of each source of at least 0.1 against the .noise breakdown, where M6
+and M8 must be among those sources. M7's current density at fast_cold misses
+its band and stands as an expected failure.
 
 ## Benches
 
@@ -452,27 +451,31 @@ a pool of workers runs the processes, and one line is printed as each finishes.
 | --finger-width | finger width in um of the unit, from 0.15 to 10 | 5.0 |
 | --jobs | worker count, at most the cores that the process may run on | those cores |
 | --out | folder for the tables | build/lut |
+| --at | print the stored figures at a point such as gm_id=10,l=0.2,vds=0.6, without a sweep | none |
+| --plot | draw the gm/ID, fT and gain charts into OUT/plots/, without a sweep | off |
 
 A temperature list that begins with a negative value is given with an equals
 sign, as in `--temp=-40,27,85`, because otherwise the option parser takes it
 for an option of its own.
 
-`make lut` sweeps each kind at the finger width and the lengths that the
-specification gives it, sg13_lv_nmos with 3.24 um fingers at L 0.13 and 1.0 um
-and sg13_lv_pmos with 2.3375 um fingers at L 0.13, 0.4 and 1.0 um, with both
-models at the three sign-off corners, mos_tt at 27 C, mos_ss at 85 C and
-mos_ff at -40 C. `chrsize size lna` refuses a table swept with another finger
-width or without a length that the specification uses, and names the
-`chrsize lut` command that makes the table it needs.
+`make lut` sweeps both kinds at the specification's lengths, 0.13, 0.2 and
+0.4 um, and at 1.0 um for the bias, each at its own finger width (3.24 um for
+sg13_lv_nmos and 2.3375 um for sg13_lv_pmos), with both models at the three
+sign-off corners, mos_tt at 27 C, mos_ss at 85 C and mos_ff at -40 C.
+`chrsize size lna` refuses a table without a length that the specification
+uses, and names the `chrsize lut` command that makes the table it needs.
 
 The grid is VGS from 0 to 1.3 V in 25 mV steps, VDS from 0 to 1.3 V in 50 mV
 steps, VSB of 0, 0.15, 0.3 and 0.45 V, and the listed lengths. For the pmos
 every voltage is a magnitude (VSG, VSD and VBS), so both devices are looked up
-alike. Each table is written as OUT/DEV_CORNER_TEMP.npz, with TEMP written as
-27C, 85C or m40C and _rf added for the RF model, for example
-build/lut/sg13_lv_nmos_mos_ss_85C.npz. It goes to a temporary file in the same
-folder first and is then renamed, so a failed run leaves the previous table in
-place.
+alike. A table is named by device, corner, temperature, finger width, finger
+count and model, as in
+build/lut/sg13_lv_nmos_mos_ss_85C_w3p24_ng2_plain.npz for the plain model and
+build/lut/sg13_lv_pmos_mos_ff_m40C_w2p3375_ng2_rf_pre_layout1.npz for the RF
+model with pre_layout=1, so that no command replaces a table of another
+width or model. It goes to a temporary file in the same folder first and is
+then renamed, so a failed run leaves the previous table in place. ngspice
+writes the sweep as a binary raw file, which numpy reads whole.
 
 Every array has the shape (L, VSB, VGS, VDS) and SI units, except the length
 axis l, which is in um.
@@ -492,36 +495,66 @@ axis l, which is in um.
 | vth | threshold voltage (V) |
 | rg_w | gate resistance of one unit times its width (ohm m), so that m units of total width W have rg_w / W |
 
-The capacitances come from the PSP operating point as Cgg = cgg + cgsol +
-cgdol, Cgs = cgs + cgsol, Cgd = cgd + cgdol, Cdb = cjd + cbd and Csb = cjs +
-cbs. The model's
-cgg leaves out the overlap, and an ac run sees the whole sum at the gate.
+The plain tables take their capacitances from the PSP operating point as
+Cgg = cgg + cgsol + cgdol, Cgs = cgs + cgsol, Cgd = cgd + cgdol,
+Cdb = cjd + cbd and Csb = cjs + cbs. Cgg counts the overlap, which the model's
+cgg leaves out, and an ac run sees the whole sum at the gate. Under rfmode=1
+the model's non-quasi-static charge (swnqs = 5) drops most of the intrinsic
+charge from the operating point, which then leaves out about 40 percent of the
+gate capacitance at L 0.13 um. The RF tables therefore take their
+capacitances from an ac run at 100 MHz of three copies of the unit at every
+length and VSB, driven at the gate, the drain and the source in turn. The ac
+run steps VGS by 50 mV and VDS by 100 mV, and its difference from the
+operating point is interpolated onto the finer grid and added, so fT of an RF
+table is gm over the ac run's Cgg. The file's capacitances key says which
+source a table used. The ac run makes an RF table take about 35 s against 2 s
+for a plain one.
+
 Ratios are NaN where ID or gm is not positive, which includes every point at
 VDS = 0. Each file also stores dev, corner, temp, rf, pre_layout,
-finger_width, ng, ngspice_version and kit.
+finger_width, ng, capacitances, ngspice_version and kit.
 
 ### Lookup
 
 | call | result |
 |---|---|
-| load(dev, corner, temp, rf, folder, pre_layout) | the table, whose metadata must match the request |
-| lookup(quantity, vgs, vds, l, vsb) | multilinear interpolation in VGS, VDS, VSB and L, linear in L between the listed lengths |
+| load(dev, corner, temp, rf, folder, pre_layout, finger_width) | the table, whose metadata must match the request |
+| lookup(quantity, vgs, vds, l, vsb) | the quantity at a bias, multilinear in VGS, VDS and VSB |
 | vgs_at(quantity, value, vds, l, vsb) | VGS at which a quantity monotonic in VGS takes the value, for gm_id on the branch above its peak |
 | density(gm_id, l, vds, vsb) | ID/W at that gm/ID |
-| at_gm_id(quantity, gm_id, l, vds, vsb) | any quantity at the VGS of that gm/ID |
+| at_gm_id(quantity, gm_id, l, vds, vsb) | any quantity, or vgs, at that gm/ID |
 
-A missing table fails with the command that makes it. A point outside the grid,
-a gm/ID above the peak and a point where the quantity has no value raise
-LutError.
+Between two swept lengths a lookup follows the device rather than a straight
+line in L. lookup and vgs_at read both neighbours at the same VGS - VTH, with
+VTH interpolated in log L, and at_gm_id and density read both neighbours at
+the same gm/ID. Either way each positive quantity is then interpolated in
+log L as a power of L, which follows ID/W ~ 1/L, Cgg/W ~ L and fT ~ 1/L^2. Two
+neighbours more than 2 times apart raise LutError with the gap, so a table
+with 0.4 and 1.0 um answers at those lengths only. LNA datasheet, Lookup
+tables, gives the error of this interpolation against ngspice.
 
-On a listed length the lookup of the default 5 um unit between grid lines
-(VGS 0.6125 V, VDS 0.625 V, VSB 0.075 V, mos_tt, 27 C) is within 0.9 percent of
-a direct ngspice operating point for id_w and within 0.3 percent for gm_id, ft,
-cgg_w, cdb_w, csb_w and gamma, for both devices. Halfway between 0.13 and
-0.2 um the interpolation, being linear in L, is off by up to 4.4 percent on the
-nmos and by up to 20 percent (fT) on the pmos, so a length that the design uses
-belongs in --l, and the sizing checks that it is there. These errors are
-printed by `python3 -m pytest -q -s tests/test_lut.py -k lookup`.
+A missing table fails with the command that makes it. A point outside the
+grid, a gm/ID above the peak and a point where the quantity has no value
+raise LutError.
+
+### Reading the tables
+
+`chrsize lut --dev sg13_lv_nmos --finger-width 3.24 --at "gm_id=10,l=0.2,vds=0.6"`
+prints figures read from the stored tables without running a sweep. It reads
+every table that --dev, --corners, --temp, --rf, --pre-layout and
+--finger-width name in the --out folder. The point gives either gm_id in 1/V
+or vgs in V, together with l in um, vds in V and an optional vsb in V, which
+is 0 unless given. For each table the command prints one block headed by the
+table file, with VGS, gm/ID, ID/W, fT, gm/gds and Cgg, Cgs, Cgd, Cdb and Csb
+per width.
+
+`chrsize lut --dev sg13_lv_nmos --finger-width 3.24 --plot` draws three charts
+for each named table at VDS 0.6 V and VSB 0 V, with one curve per swept
+length. The charts are gm/ID against ID/W on a logarithmic axis, fT against
+gm/ID, and gm/gds against gm/ID. They are written to OUT/plots/ under the
+table's file name, with _gm_id.png, _ft.png or _gain.png in place of .npz,
+and each path is printed. Points where a ratio has no value are left out of
+the curves.
 
 ### Runs
 
@@ -530,12 +563,15 @@ keeps the output in run.log. Because ngspice exits 0 after many errors, a run
 also fails on an output line with Error, error: or could not find, and on a
 missing output file.
 
-`python3 scripts/lut_benchmark.py` sweeps the default lengths for both devices
-at mos_tt, mos_ss and mos_ff at 27 C, six processes on the 8 cores of this
-machine, in 1.95 to 2.06 s of wall time over four runs of the 1.3 V grid, with
-each ngspice process taking 1.0 to 1.8 s. `make lut`, which sweeps both models
-of both kinds at the three sign-off corners in twelve calls of one process
-each, took 23.5 s on the same machine.
+`python3 scripts/lut_benchmark.py` times `chrsize lut` for one device at
+mos_tt and 27 C on the grid above with four lengths against one plain ngspice
+deck of the project's own that sweeps the same points and saves the same
+values in one process. It alternates the two seven times and prints the ratio
+of the medians, chrsize over the plain deck. Two runs of the script for
+sg13_lv_nmos on the 8 cores of this machine printed ratios of 0.87 and 0.94,
+and in both chrsize's own ngspice process took all but 0.03 s of its 1.2 to
+1.4 s. `make lut` runs its twelve tables side by side, one make job a core,
+and took 1 min 40 s on two cores.
 
 ## Repository
 
