@@ -136,19 +136,23 @@ def saved(dev, count):
     return names
 
 
-def deck(dev, corner, temp, lengths, finger_width, rf, pre_layout):
+def opening(title, dev, corner, temp):
     # nmos sources sit at ground with the bulk at -VSB, and the pmos deck mirrors every voltage,
     # so both sweeps run 0 to 1.3 V in magnitude, past the highest supply of 1.26 V
     polarity = 1 if dev.endswith("nmos") else -1
-    width = FINGERS * finger_width
-    model = f"rfmode=1 pre_layout={pre_layout}" if rf else "pre_layout=1"
-    lines = [
-        f"lut {dev} {corner} {temp:g} C",
+    return polarity, [
+        f"{title} {dev} {corner} {temp:g} C",
         f".lib cornerMOSlv.lib {corner}",
         f".temp {temp}",
         "vg g 0 0" if polarity > 0 else "vg 0 g 0",
         "vd d 0 0" if polarity > 0 else "vd 0 d 0",
     ]
+
+
+def deck(dev, corner, temp, lengths, finger_width, rf, pre_layout):
+    polarity, lines = opening("lut", dev, corner, temp)
+    width = FINGERS * finger_width
+    model = f"rfmode=1 pre_layout={pre_layout}" if rf else "pre_layout=1"
     # one instance per L and VSB on shared gate and drain lines, all in one sweep,
     # which took about 1.3 s for 16 instances against 1.6 s for an alterparam and reset loop
     count = 0
@@ -174,15 +178,8 @@ def deck(dev, corner, temp, lengths, finger_width, rf, pre_layout):
 def ac_deck(dev, corner, temp, lengths, finger_width, pre_layout):
     # three copies of the unit for each L and VSB, each with one terminal driven through a series source,
     # so that one ac point gives a column of the capacitance matrix of every copy
-    polarity = 1 if dev.endswith("nmos") else -1
+    polarity, lines = opening("lut ac", dev, corner, temp)
     width = FINGERS * finger_width
-    lines = [
-        f"lut ac {dev} {corner} {temp:g} C",
-        f".lib cornerMOSlv.lib {corner}",
-        f".temp {temp}",
-        "vg g 0 0" if polarity > 0 else "vg 0 g 0",
-        "vd d 0 0" if polarity > 0 else "vd 0 d 0",
-    ]
     count = 0
     for length in lengths:
         for vsb in VSB:

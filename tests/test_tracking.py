@@ -95,39 +95,23 @@ def operating(limits_corners, committed_netlist, tmp_path_factory):
     return found
 
 
+# figure, bench, and the band as approx's keywords
+FIGURES = {
+    "gain_db": ("ac", {"abs": GAIN_BAND_DB}),
+    "nf_db": ("noise", {"abs": NF_BAND_DB}),
+    "s11_db": ("sp", {"abs": S11_BAND_DB}),
+    "idd_ma": ("ac", {"rel": CURRENT_BAND}),
+    "f3db_ghz": ("ac", {"abs": EDGE_BAND_GHZ}),
+}
+
+
+@pytest.mark.parametrize("figure", FIGURES)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_gain_tracks_ngspice(predicted, simulated, corner):
+def test_figure_tracks_ngspice(predicted, simulated, corner, figure):
     _, figures = predicted[corner]
     results, _ = simulated[corner]
-    assert figures["gain_db"] == pytest.approx(results["ac"]["figures"]["gain_db"], abs=GAIN_BAND_DB)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_nf_tracks_ngspice(predicted, simulated, corner):
-    _, figures = predicted[corner]
-    results, _ = simulated[corner]
-    assert figures["nf_db"] == pytest.approx(results["noise"]["figures"]["nf_db"], abs=NF_BAND_DB)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_s11_tracks_ngspice(predicted, simulated, corner):
-    _, figures = predicted[corner]
-    results, _ = simulated[corner]
-    assert figures["s11_db"] == pytest.approx(results["sp"]["figures"]["s11_db"], abs=S11_BAND_DB)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_current_tracks_ngspice(predicted, simulated, corner):
-    _, figures = predicted[corner]
-    results, _ = simulated[corner]
-    assert figures["idd_ma"] == pytest.approx(results["ac"]["figures"]["idd_ma"], rel=CURRENT_BAND)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_edge_tracks_ngspice(predicted, simulated, corner):
-    _, figures = predicted[corner]
-    results, _ = simulated[corner]
-    assert figures["f3db_ghz"] == pytest.approx(results["ac"]["figures"]["f3db_ghz"], abs=EDGE_BAND_GHZ)
+    bench, band = FIGURES[figure]
+    assert figures[figure] == pytest.approx(results[bench]["figures"][figure], **band)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
