@@ -399,8 +399,8 @@ percent in gm/ID and within 2.6 percent in current density.
 
 The test holds gm/ID and current density to 3 percent at each corner. At
 fast_cold M7's density misses that band, 43.76 uA/um predicted against
-42.44 uA/um simulated (3.1 percent high), and the test keeps the case as an
-expected failure.
+42.44 uA/um simulated (3.1 percent high). The test keeps the case as an
+expected failure, and signoff/pending lists it.
 
 Each predicted excess noise factor of at least 0.1 lies within a ratio of 1.6
 of the .noise breakdown at every corner. The ratios lie between 0.89 and 1.04,

@@ -761,6 +761,7 @@ circuit, and the committed sizes came out unchanged. No limit was eased.
        tt, slow_hot and fast_cold.
      - tests/test_tracking.py. M7's current density at fast_cold misses its
        3 percent band by 0.1 percent and stays in as an expected failure.
+       ``chrsize:tracking:m7_density``
    * - K6
      - The tables could be read only from Python. No command printed a point
        or drew the curves.
