@@ -291,8 +291,8 @@ Tracking of the sizing model
 the lookup tables and on an ac and noise run of each signal device. Each cell
 below gives the prediction and then the simulated figure of the ac, sp and
 noise benches on the committed design, at each sign-off corner, as
-``python3 -m pytest -q tests/test_tracking.py`` computed them on tables and a
-netlist that it builds itself.
+``python3 -m pytest -q -s tests/test_tracking.py -k figure`` printed them on
+tables and a netlist that it builds itself.
 
 .. list-table::
    :header-rows: 1
@@ -304,23 +304,23 @@ netlist that it builds itself.
      - supply current (mA)
      - -3 dB edge (GHz)
    * - tt
-     - 17.23 / 17.04
-     - 4.88 / 4.79
-     - -12.71 / -12.71
-     - 11.02 / 10.89
-     - 6.73 / 6.67
+     - 17.233 / 17.041
+     - 4.875 / 4.793
+     - -12.706 / -12.714
+     - 11.019 / 10.894
+     - 6.731 / 6.673
    * - slow_hot
-     - 15.86 / 15.67
-     - 5.73 / 5.66
-     - -12.82 / -12.81
-     - 10.19 / 10.08
-     - 5.97 / 5.92
+     - 15.856 / 15.670
+     - 5.732 / 5.655
+     - -12.823 / -12.809
+     - 10.188 / 10.076
+     - 5.971 / 5.918
    * - fast_cold
-     - 17.69 / 17.47
-     - 4.07 / 4.00
-     - -12.29 / -12.31
-     - 11.71 / 11.54
-     - 7.52 / 7.45
+     - 17.689 / 17.469
+     - 4.073 / 3.995
+     - -12.291 / -12.312
+     - 11.706 / 11.543
+     - 7.516 / 7.453
 
 .. list-table::
    :header-rows: 1
@@ -341,14 +341,15 @@ netlist that it builds itself.
      - 1.4 percent at fast_cold
      - 2 percent
    * - -3 dB edge
-     - 0.062 GHz at fast_cold
+     - 0.063 GHz at fast_cold
      - 0.12 GHz
 
 The prediction reads high at every corner, by 0.19 to 0.22 dB in gain and by
 0.05 to 0.06 GHz in the edge. The edge band is about twice the largest
-difference. Halving or doubling the capacitance of any one signal device in
-the model, where the other bands let it through, moved the edge's difference
-by at least 0.135 GHz, so the edge band catches it.
+difference. A one-off run for the choice of this band, whose script is not
+kept, halved or doubled the capacitance of one signal device at a time in the
+model. Every such change that the other bands let through moved the edge's
+difference by at least 0.135 GHz, so the edge band catches it.
 
 At tt the signal-path devices agree with ngspice's operating point within 1.6
 percent in gm/ID and within 2.6 percent in current density.

@@ -111,7 +111,9 @@ def test_figure_tracks_ngspice(predicted, simulated, corner, figure):
     _, figures = predicted[corner]
     results, _ = simulated[corner]
     bench, band = FIGURES[figure]
-    assert figures[figure] == pytest.approx(results[bench]["figures"][figure], **band)
+    simulated_value = results[bench]["figures"][figure]
+    print(f"{corner} {figure} predicted {figures[figure]:.3f} simulated {simulated_value:.3f}")
+    assert figures[figure] == pytest.approx(simulated_value, **band)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
