@@ -392,25 +392,30 @@ def sweep(dev, corner="mos_tt", temp=27.0, lengths=(0.13,), finger_width=5.0, rf
     return write(folder / name, arrays)
 
 
+def requested(args):
+    # the device, corner and temperature of each table that the options name, and the pre_layout flag
+    devices = choose(args.dev, DEVICES, "device")
+    corners = choose(args.corners, CORNERS, "corner")
+    temps = temperatures(args.temp)
+    if args.pre_layout is not None and not args.rf:
+        raise LutError("--pre-layout applies to the RF model only, so give it with --rf")
+    pre_layout = 1 if args.pre_layout is None else args.pre_layout
+    return [(dev, corner, temp) for dev in devices for corner in corners for temp in temps], pre_layout
+
+
 def main(args):
     if args.at is not None or args.plot:
         from chrsize import lut_views
 
         return lut_views.main(args)
-    devices = choose(args.dev, DEVICES, "device")
+    runs, pre_layout = requested(args)
     listed = lengths(args.l)
-    corners = choose(args.corners, CORNERS, "corner")
-    temps = temperatures(args.temp)
     if not NARROWEST - TOLERANCE <= args.finger_width <= WIDEST + TOLERANCE:
         raise LutError(f"finger width {args.finger_width:g} um is outside the model's {NARROWEST:g} to {WIDEST:g} um")
-    if args.pre_layout is not None and not args.rf:
-        raise LutError("--pre-layout applies to the RF model only, so give it with --rf")
-    pre_layout = 1 if args.pre_layout is None else args.pre_layout
     cores = ngspice.cores()
     jobs = cores if args.jobs is None else args.jobs
     if not 1 <= jobs <= cores:
         raise LutError(f"--jobs {jobs} must lie between 1 and the {cores} cores this process may run on")
-    runs = [(dev, corner, temp) for dev in devices for corner in corners for temp in temps]
     build(runs, listed, args.finger_width, args.rf, pre_layout, args.out, jobs)
     return 0
 
@@ -478,6 +483,16 @@ def bracket(axis, value, name):
     return [(spot, weight) for spot, weight in ((index, 1 - fraction), (index + 1, fraction)) if weight > 0]
 
 
+def in_log_length(low, high, fraction):
+    # a power of L between two lengths where both values are positive, and a straight line elsewhere
+    low, high = np.asarray(low, float), np.asarray(high, float)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        positive = (low > 0) & (high > 0)
+        power = np.exp(np.log(np.where(positive, low, 1.0)) * (1 - fraction)
+                       + np.log(np.where(positive, high, 1.0)) * fraction)
+    return np.where(positive, power, low + fraction * (high - low))
+
+
 class Table:
     def __init__(self, arrays, source="table"):
         self.source = source
@@ -541,12 +556,7 @@ class Table:
         for index, own in zip((short, long), thresholds):
             values = self.swept_curve(quantity, vds, index, vsb)
             ends.append(np.interp(np.clip(vgs - threshold + own, vgs[0], vgs[-1]), vgs, values))
-        low, high = ends
-        with np.errstate(divide="ignore", invalid="ignore"):
-            positive = (low > 0) & (high > 0)
-            power = np.exp(np.log(np.where(positive, low, 1.0)) * (1 - fraction)
-                           + np.log(np.where(positive, high, 1.0)) * fraction)
-        return np.where(positive, power, low + fraction * (high - low))
+        return in_log_length(*ends, fraction)
 
     def between_lengths(self, quantity, gm_id, l, vds, vsb):
         # at one gm/ID the device sits at nearly the same inversion level at every length, so each swept
@@ -560,9 +570,7 @@ class Table:
         (vgs_low, low), (vgs_high, high) = ends
         if quantity == "vgs":
             return vgs_low + fraction * (vgs_high - vgs_low)
-        if low > 0 and high > 0:
-            return float(math.exp(math.log(low) * (1 - fraction) + math.log(high) * fraction))
-        return float(low + fraction * (high - low))
+        return float(in_log_length(low, high, fraction))
 
     def lookup(self, quantity, vgs, vds, l, vsb=0.0):
         curve = self.curve(quantity, vds, l, vsb)

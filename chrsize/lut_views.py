@@ -57,17 +57,9 @@ def point(text):
 
 
 def tables(args):
-    devices = lut.choose(args.dev, lut.DEVICES, "device")
-    corners = lut.choose(args.corners, lut.CORNERS, "corner")
-    temps = lut.temperatures(args.temp)
-    if args.pre_layout is not None and not args.rf:
-        raise lut.LutError("--pre-layout applies to the RF model only, so give it with --rf")
-    pre_layout = 1 if args.pre_layout is None else args.pre_layout
-    return [
-        lut.load(dev, corner=corner, temp=temp, rf=args.rf, folder=args.out, pre_layout=pre_layout,
-                 finger_width=args.finger_width)
-        for dev in devices for corner in corners for temp in temps
-    ]
+    runs, pre_layout = lut.requested(args)
+    return [lut.load(dev, corner=corner, temp=temp, rf=args.rf, folder=args.out, pre_layout=pre_layout,
+                     finger_width=args.finger_width) for dev, corner, temp in runs]
 
 
 def figures(table, where):
