@@ -839,9 +839,8 @@ def headroom_rows(point, margin):
 # transcapacitance Cdg of about twice Cgd, which moves the predicted S11 by more than 1 dB, so the signal
 # devices take the full matrix that an ac run of each device at its bias sees. The same run gives the
 # conductance that the gate resistance and the channel's delay add, which grows as f^2, and a noise run
-# at the spot frequency gives the noise current
-# of each device's drain and gate with its terminals held: channel, induced gate, gate and bulk
-# resistance noise together, as ngspice's breakdown counts them for the device.
+# at the spot frequency gives the noise current of each device's drain and gate with its terminals held:
+# channel, induced gate, gate and bulk resistance noise together, as ngspice's breakdown counts them.
 
 def terminal_levels(device, bias):
     # the source at ground; a pmos mirrors every voltage
