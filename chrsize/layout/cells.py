@@ -90,6 +90,7 @@ def write(name, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.gds"
+    # replace only when written
     partial = folder / f".{name}.gds.partial"
     options = db.SaveLayoutOptions()
     options.format = "GDS2"

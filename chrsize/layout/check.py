@@ -5,7 +5,7 @@ import klayout.db as db
 
 from chrsize.layout.tech import tech
 
-# the first record of every GDS stream is HEADER: length 6, type 0, data type 2
+# every GDS stream opens with a HEADER record of length 6, type 0 and data type 2
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 
@@ -47,7 +47,7 @@ def flat(layout, top, name):
 
 
 def joined(region):
-    # shapes that meet only at a corner point stay apart
+    # corner touches stay apart
     return region.merged(True, 0)
 
 
@@ -64,7 +64,7 @@ def enclosed(group, openings):
 
 
 def groups(activ, channels):
-    """Channels of one kind, split by the connected piece of Activ they sit on."""
+    # channels per Activ piece
     result = []
     for piece in activ.each():
         found = channels.inside(db.Region(piece))
@@ -79,7 +79,6 @@ def place(group, dbu):
 
 
 def check_file(path):
-    """Returns the missing-ring lines and the count of ringed groups by kind."""
     layout, top = read_top(path)
     activ = flat(layout, top, "Activ")
     poly = flat(layout, top, "GatPoly")
@@ -97,6 +96,7 @@ def check_file(path):
         "pmos": holes(joined((activ & nwell) - implant).interacting(ties)),
     }
 
+    # report unringed groups
     name = Path(path).name
     missing = []
     ringed = {"nmos": 0, "pmos": 0}

@@ -12,21 +12,17 @@ class Cmim:
 
 
 def cmim(cell, w, l, x=0.0, y=0.0):
-    """Draw a MIM capacitor with the MIM plate's lower-left corner at (x, y).
-
-    The top plate is TopMetal1 over a Vmim array, the bottom plate is Metal5
-    under the MIM. Metal5 outside the MIM, on its rim, is free for a bottom
-    plate connection.
-    """
+    # origin at MIM plate corner
     rules = tech().rule
     if w < rules("Mim_a") or l < rules("Mim_a"):
         raise ValueError(f"cmim of w {w} um and l {l} um is below the kit's minimum width of {rules('Mim_a')} um")
     if not rules("Mim_f") <= w * l <= rules("Mim_g"):
         raise ValueError(f"cmim area {w * l:.2f} um2 is outside the kit's {rules('Mim_f')} to {rules('Mim_g')} um2")
+    # the Metal5 rim outside the MIM is free for the bottom plate's connection
     plate = box(cell, "MIM", Rect(x, y, x + w, y + l))
     bottom = box(cell, "Metal5", plate.grown(rules("Mim_c")))
 
-    # via array, then the top plate around it
+    # via array and top plate
     field = plate.grown(-rules("Mim_d"))
     squares(cell, "Vmim", field, rules("TV1_a"), rules("TV1_b"))
     top = field.grown(rules("TV1_d"))

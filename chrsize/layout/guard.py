@@ -7,23 +7,18 @@ SPACE = 0.5
 
 
 def guard(cell, enclosed, kind, space=SPACE, width=WIDTH):
-    """Draw a closed tie ring around the enclosed box; returns the ring's outer box.
-
-    A ptap ring is p+ diffusion tied to vss around NMOS groups. An ntap ring is
-    n+ diffusion in an n-well that also fills the enclosed area, tied to vdd,
-    around PMOS groups.
-    """
     if kind not in KINDS:
         raise ValueError(f"unknown guard kind '{kind}'")
     rules = tech().rule
     outer = enclosed.grown(space + width)
     ring(cell, "Activ", outer, width)
     ring(cell, "Metal1", outer, width)
+    # ring implant or well
     if kind == "ptap":
         ring(cell, "pSD", outer.grown(rules("pSD_c1")), width + 2 * rules("pSD_c1"))
     else:
         box(cell, "NWell", outer.grown(rules("NW_e")))
-    # contacts along each side, the corners belong to the top and bottom rows
+    # the top and bottom rows take the corners, so the side rows stop short of them
     inset = rules("Cnt_c")
     cont = rules("Cnt_a")
     inner = outer.grown(-width)

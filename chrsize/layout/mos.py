@@ -49,7 +49,7 @@ def finger_left(x, l, finger):
 
 
 def bar_heights():
-    """Heights of a contacted poly bar and of the Metal1 over it."""
+    # poly and Metal1 heights
     rules = tech().rule
     return rules("Cnt_a") + 2 * rules("Cnt_d"), rules("Cnt_a") + 2 * rules("M1_c1")
 
@@ -61,7 +61,6 @@ def bar_span(first, last):
 
 
 def gate_bar(cell, first, last, centre):
-    """Draw a contacted poly bar from first to last, centred at height centre; returns its Metal1."""
     rules = tech().rule
     poly, metal = bar_heights()
     left, right = bar_span(first, last)
@@ -72,7 +71,7 @@ def gate_bar(cell, first, last, centre):
 
 
 def implant(cell, kind, activ, extent):
-    """pSD and n-well of a pmos; returns the extent grown by the implant."""
+    # pmos implant and well
     if kind != "pmos":
         return extent
     rules = tech().rule
@@ -82,11 +81,7 @@ def implant(cell, kind, activ, extent):
 
 
 def mos(cell, kind, w, l, fingers, gate_ends="both", strap=0.5, x=0.0, y=0.0):
-    """Draw a multi-finger device with its lower-left diffusion corner at (x, y).
-
-    Sources are the even diffusion columns and join the strap below, drains the
-    odd ones and join the strap above. The gate bars lie outside the straps.
-    """
+    # origin at diffusion corner
     check_device(kind, w, l)
     if gate_ends not in GATE_ENDS:
         raise ValueError(f"gate_ends must be one of {GATE_ENDS}")
@@ -101,10 +96,11 @@ def mos(cell, kind, w, l, fingers, gate_ends="both", strap=0.5, x=0.0, y=0.0):
     width = diffusion_width(l, fingers)
     activ = box(cell, "Activ", Rect(x, y, x + width, y + w))
 
+    # source and drain straps
     source_strap = box(cell, "Metal1", Rect(x, y - metal_space - strap, x + width, y - metal_space))
     drain_strap = box(cell, "Metal1", Rect(x, y + w + metal_space, x + width, y + w + metal_space + strap))
 
-    # diffusion columns: contacts and Metal1 strips to the straps
+    # sources even, drains odd
     for column in range(fingers + 1):
         centre = column_centre(x, l, column)
         contacts(cell, Rect(centre - cont / 2, y + activ_enclosure, centre + cont / 2, y + w - activ_enclosure))
@@ -114,7 +110,7 @@ def mos(cell, kind, w, l, fingers, gate_ends="both", strap=0.5, x=0.0, y=0.0):
             strip = Rect(centre - STRIP / 2, y, centre + STRIP / 2, drain_strap.bottom)
         box(cell, "Metal1", strip)
 
-    # gate fingers and contacted poly bars
+    # gate fingers and bars
     poly, metal = bar_heights()
     first = finger_left(x, l, 0)
     last = finger_left(x, l, fingers - 1) + l
@@ -130,6 +126,7 @@ def mos(cell, kind, w, l, fingers, gate_ends="both", strap=0.5, x=0.0, y=0.0):
     centres = [top_centre] + ([bottom_centre] if gate_ends == "both" else [])
     gates = [gate_bar(cell, first, last, centre) for centre in centres]
 
+    # device extent
     bar_left, bar_right = bar_span(first, last)
     extent = activ.union(Rect(bar_left, poly_bottom, bar_right, poly_top))
     for part in [source_strap, drain_strap] + gates:

@@ -22,12 +22,8 @@ class Pair:
 
 
 def finger_order(fingers):
-    """Device of each finger from left to right, for example AABBBBAA for four fingers each.
-
-    Two fingers around one drain make a unit, and the units follow A B B A from
-    the left edge to the centre and mirror about it. A mirrored order needs an
-    even number of units a device, hence a multiple of four fingers.
-    """
+    # two fingers around one drain make a unit, and the units run A B B A from the
+    # left edge to the centre and mirror about it, so AABBBBAA for four fingers each
     if fingers < 4 or fingers % 2:
         raise ValueError(f"a pair needs an even number of fingers a device, at least 4, not {fingers}")
     if fingers % 4:
@@ -39,15 +35,6 @@ def finger_order(fingers):
 
 
 def pair(cell, kind, w, l, fingers, strap=0.5, x=0.0, y=0.0):
-    """Draw two matched devices A and B on one diffusion with its lower-left corner at (x, y).
-
-    The drain of A joins the Metal1 strap above the diffusion and the gate of A
-    the contacted poly bar above that. B is drawn the same way below. The shared
-    source is a Metal2 strap across the middle of the diffusion, with Via1 on
-    every source column, so that no Metal1 strap has to cross another. The
-    dummy finger at each end has its gate tied below the diffusion to the
-    source columns on both of its sides.
-    """
     check_device(kind, w, l)
     order = finger_order(fingers)
     rules = tech().rule
@@ -75,7 +62,7 @@ def pair(cell, kind, w, l, fingers, strap=0.5, x=0.0, y=0.0):
     def left(finger):
         return finger_left(x, l, finger)
 
-    # device of each finger counted from the left dummy, and of the drain column left of an even finger
+    # fingers count from the left dummy, and each even column drains the two fingers beside it
     device = {finger + 1: name for finger, name in enumerate(order)}
     drains = {"A": [], "B": []}
     for column in range(2, total - 1, 2):
@@ -88,10 +75,11 @@ def pair(cell, kind, w, l, fingers, strap=0.5, x=0.0, y=0.0):
     b_left, b_right = span(drains["B"])
     drain_a = box(cell, "Metal1", Rect(a_left, top + metal_space, a_right, top + metal_space + strap))
     drain_b = box(cell, "Metal1", Rect(b_left, y - metal_space - strap, b_right, y - metal_space))
+    # the shared source runs on Metal2 so that no Metal1 strap crosses another
     middle = y + w / 2
     source = box(cell, "Metal2", Rect(x, middle - strap / 2, x + width, middle + strap / 2))
 
-    # diffusion columns: contacts, Metal1 strips, Via1 on the sources
+    # column contacts and strips
     for column in range(total + 1):
         cx = centre(column)
         contacts(cell, Rect(cx - cont / 2, y + activ_enclosure, cx + cont / 2, top - activ_enclosure))
@@ -104,7 +92,7 @@ def pair(cell, kind, w, l, fingers, strap=0.5, x=0.0, y=0.0):
         else:
             box(cell, "Metal1", Rect(cx - STRIP / 2, drain_b.top, cx + STRIP / 2, top))
 
-    # gate fingers and contacted poly bars
+    # gate fingers and bars
     bar_height, metal_bar = bar_heights()
     centres = {"A": drain_a.top + wide_space + metal_bar / 2,
                "B": drain_b.bottom - wide_space - metal_bar / 2}
@@ -125,7 +113,7 @@ def pair(cell, kind, w, l, fingers, strap=0.5, x=0.0, y=0.0):
             channels[name].append(Rect(left(finger), y, left(finger) + l, top))
         extent = extent.union(bar).union(gates[name])
 
-    # dummy gates: a contacted poly pad below the diffusion, tied to the source columns on both sides
+    # dummy gates tied to source
     dummies = []
     tie = y - endcap - bar_height / 2
     for finger, columns in ((0, (0, 1)), (total - 1, (total - 1, total))):

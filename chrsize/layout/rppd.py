@@ -27,14 +27,7 @@ def segment_gap():
 
 
 def rppd(cell, w, l, segments=1, connect="series", x=0.0, y=0.0):
-    """Draw an unsalicided p+ poly resistor with the first body's lower-left corner at (x, y).
-
-    Segments are vertical strips side by side, each a whole rppd device with a
-    contacted head at both ends. In series the Metal1 links alternate between
-    the top and the bottom heads, and plus is the first segment's bottom head.
-    In parallel a Metal1 bar joins all bottom heads (plus) and another all top
-    heads (minus).
-    """
+    # origin at first body corner
     rules = tech().rule
     if connect not in CONNECTS:
         raise ValueError(f"unknown connect mode '{connect}': use one of {CONNECTS}")
@@ -50,6 +43,7 @@ def rppd(cell, w, l, segments=1, connect="series", x=0.0, y=0.0):
     metal_enclosure = rules("M1_c1")
     pitch = snap(w + segment_gap())
 
+    # one device a segment
     bodies, bottoms, tops = [], [], []
     for segment in range(segments):
         left = x + segment * pitch
@@ -57,7 +51,7 @@ def rppd(cell, w, l, segments=1, connect="series", x=0.0, y=0.0):
         box(cell, "GatPoly", Rect(left, y - head, left + w, y + l + head))
         box(cell, "PolyRes", body)
         bodies.append(body)
-        # contacts at the salicide block's fixed distance, one row a head
+        # one contact row a head
         for bottom, heads in ((y - to_salblock - cont, bottoms), (y + l + to_salblock, tops)):
             row = Rect(left + poly_enclosure, bottom, left + w - poly_enclosure, bottom + cont)
             contacts(cell, row)
@@ -74,7 +68,7 @@ def rppd(cell, w, l, segments=1, connect="series", x=0.0, y=0.0):
         plus = bottoms[0]
         minus = tops[-1] if segments % 2 else bottoms[-1]
 
-    # salicide block over the bodies, implant and resistor block over all
+    # salicide, implant and resistor blocks
     span = Rect(x, y, x + (segments - 1) * pitch + w, y + l)
     box(cell, "SalBlock", span.grown(rules("Sal_c"), 0))
     end = max(rules("Rppd_b"), rules("Rppd_d"))

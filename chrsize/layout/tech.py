@@ -38,7 +38,7 @@ def read_rules(path):
 
 
 class Tech:
-    """Kit layers and rule values, read from the kit at run time."""
+    # kit layers and rule values
 
     def __init__(self, layers, rules):
         self.layers = layers
@@ -65,6 +65,7 @@ _tech = None
 
 
 def tech():
+    # read once on first use
     global _tech
     if _tech is None:
         _tech = Tech.from_kit()
