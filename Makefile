@@ -9,8 +9,8 @@ PYTHON := $(VENV)/bin/python
 # the source tree comes first, so that a planted fault in a copy of the project is what runs
 CHRSIZE := PYTHONPATH=$(CURDIR) $(PYTHON) -m chrsize
 PRIMS := prim_nmos prim_pmos prim_pair prim_rppd prim_cmim
-# the sign-off corners: process and temperature in pairs
-LUT_CORNERS := mos_tt@27 mos_ss@85 mos_ff@-40
+# the corners of signoff/lna.limits.toml, whose process and temperature chrsize reads from it
+CORNERS := tt slow_hot fast_cold
 
 .PHONY: install lna lut size netlist sim sim-bound study layout check-layout test signoff clean
 
@@ -28,8 +28,8 @@ lna: install lut size netlist sim layout check-layout
 LUT_LENGTHS := 0.13,0.2,0.4,1.0
 TABLES_nmos := --dev sg13_lv_nmos --finger-width 3.24 --l $(LUT_LENGTHS)
 TABLES_pmos := --dev sg13_lv_pmos --finger-width 2.3375 --l $(LUT_LENGTHS)
-# one target a table, named lut-KIND-MODEL-CORNER@TEMP, so that make runs them side by side
-LUT_TABLES := $(foreach pair,$(LUT_CORNERS),$(foreach kind,nmos pmos,$(foreach model,plain rf,lut-$(kind)-$(model)-$(pair))))
+# one target a table, named lut-KIND-MODEL-CORNER, so that make runs them side by side
+LUT_TABLES := $(foreach corner,$(CORNERS),$(foreach kind,nmos pmos,$(foreach model,plain rf,lut-$(kind)-$(model)-$(corner))))
 LUT_JOBS ?= $(shell nproc)
 
 .PHONY: $(LUT_TABLES)
@@ -37,8 +37,8 @@ lut: install
 	$(MAKE) --no-print-directory -j $(LUT_JOBS) $(LUT_TABLES)
 
 $(LUT_TABLES): install
-	$(CHRSIZE) lut $(TABLES_$(word 2,$(subst -, ,$@))) --corners $(firstword $(subst @, ,$(word 4,$(subst -, ,$@)))) \
-	  --temp=$(lastword $(subst @, ,$@)) $(if $(filter rf,$(word 3,$(subst -, ,$@))),--rf)
+	$(CHRSIZE) lut $(TABLES_$(word 2,$(subst -, ,$@))) --corners $(word 4,$(subst -, ,$@)) \
+	  $(if $(filter rf,$(word 3,$(subst -, ,$@))),--rf)
 
 size: install
 	$(CHRSIZE) size lna --spec specs/lna_5g.toml
@@ -46,10 +46,10 @@ size: install
 netlist: install
 	$(CHRSIZE) netlist
 
-# every bench at the three sign-off corners, and 40 mismatch samples of the sampled rows at tt; a binding
-# row that misses fails unless signoff/pending lists it
+# every bench at every corner of the limits file, and 40 mismatch samples of the sampled rows at tt; a
+# binding row that misses fails unless signoff/pending lists it
 sim: install
-	$(CHRSIZE) sim lna --corners mos_tt,mos_ss,mos_ff --mc 40 --seed 11 --pending signoff/pending
+	$(CHRSIZE) sim lna --mc 40 --seed 11 --pending signoff/pending
 
 # the schematic netlist with pre_layout=0 on every MOS and no wiring, the form in which signoff's extraction
 # writes the devices before it adds the drawn wiring; LNA datasheet gives its figures as a bound
@@ -57,8 +57,7 @@ BOUND := build/netlist/lna_bound.spice
 sim-bound: netlist
 	sed -E 's/^(X\S+( \S+){4} sg13_lv_[np]mos .*)$$/\1 pre_layout=0/' build/netlist/lna.spice > $(BOUND)
 	grep -q 'pre_layout=0' $(BOUND)
-	$(CHRSIZE) sim lna --netlist $(BOUND) --benches ac,sp,noise --corners mos_tt,mos_ss,mos_ff \
-	  --out build/sim_bound --pending signoff/pending
+	$(CHRSIZE) sim lna --netlist $(BOUND) --benches ac,sp,noise --out build/sim_bound --pending signoff/pending
 
 # each recorded attempt of the topology study as name:topology, exported from a copy of its topology's
 # schematic and run with the rows' benches at the three corners and 30 mismatch samples at tt; an attempt
@@ -72,8 +71,7 @@ study: install
 	  mkdir -p $$folder && cp $$schematic $$folder/lna.sch && \
 	  $(CHRSIZE) netlist --sizes design/study/$${name}_sizes.toml --schematic $$folder/lna.sch --out $$folder \
 	    --topology $$topology && \
-	  $(CHRSIZE) sim lna --netlist $$folder/lna.spice --benches ac,sp,noise --corners mos_tt,mos_ss,mos_ff \
-	    --mc 30 --seed 1 --out $$folder/sim; \
+	  $(CHRSIZE) sim lna --netlist $$folder/lna.spice --benches ac,sp,noise --mc 30 --seed 1 --out $$folder/sim; \
 	  status=$$?; [ $$status -le 1 ] || exit 1; \
 	done
 

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from chrsize import pdk
+from chrsize import config, pdk
 
 PENDING = "signoff/pending"
 
@@ -72,8 +72,9 @@ def parser():
     tables = verbs.add_parser("lut", help="sweep devices in ngspice and store gm/ID lookup tables")
     tables.add_argument("--dev", required=True, help="sg13_lv_nmos, sg13_lv_pmos, or both comma-separated")
     tables.add_argument("--l", default="0.13,0.2,0.4,1.0", help="comma-separated channel lengths in um")
-    tables.add_argument("--corners", default="mos_tt", help="comma-separated from mos_tt, mos_ss, mos_ff")
-    tables.add_argument("--temp", default="27", help="comma-separated temperatures in C")
+    tables.add_argument("--corners", default="tt", help="comma-separated corners of the limits file")
+    tables.add_argument("--temp", help="comma-separated temperatures in C, each corner's own unless given")
+    tables.add_argument("--limits", default=config.LIMITS_FILE, help="the locked specification's corners")
     tables.add_argument("--rf", action="store_true", help="use the RF model (rfmode=1)")
     tables.add_argument("--pre-layout", type=int, choices=(0, 1), help="pre_layout of the RF model, 1 unless given")
     tables.add_argument("--finger-width", type=float, default=5.0, help="finger width in um of the two-finger unit")
@@ -86,6 +87,7 @@ def parser():
     sizer.add_argument("block", help="the block to size: lna")
     sizer.add_argument("--spec", default="specs/lna_5g.toml", help="specification and sizing targets")
     sizer.add_argument("--lut", default="build/lut", help="folder of the lookup tables")
+    sizer.add_argument("--limits", default=config.LIMITS_FILE, help="the locked specification's corners and rows")
     sizer.add_argument("--out", default="design/lna_sizes.toml", help="sizes file to write")
     sizer.add_argument("--schematic", default="xschem/lna.sch", help="schematic that receives the values, or none")
     sizer.set_defaults(run=sizing)
@@ -94,16 +96,16 @@ def parser():
     exporter.add_argument("--schematic", default="xschem/lna.sch", help="schematic that receives the values")
     exporter.add_argument("--out", default="build/netlist", help="folder for the netlist")
     exporter.add_argument("--topology", default="complementary", choices=("complementary", "boosted"),
-                          help="connection table the export is held to; boosted is the study's stage without M8")
+                          help="topology of the device table that the export is held to")
     exporter.set_defaults(run=exporting)
     simulator = verbs.add_parser("sim", help="run the benches over corners and mismatch and judge the rows")
     simulator.add_argument("block", help="the block to simulate: lna")
-    simulator.add_argument("--corners", default="mos_tt,mos_ss,mos_ff", help="comma-separated from mos_tt, mos_ss, mos_ff")
+    simulator.add_argument("--corners", help="comma-separated corners of the limits file, all of them unless given")
     simulator.add_argument("--mc", type=int, default=0, help="mismatch samples at the typical corner")
     simulator.add_argument("--seed", type=int, default=11, help="seed of the first sample; sample k has seed + k")
     simulator.add_argument("--benches", help="comma-separated benches to run, all of them unless given")
     simulator.add_argument("--netlist", default="build/netlist/lna.spice", help="schematic or extracted netlist")
-    simulator.add_argument("--limits", default="signoff/lna.limits.toml", help="the specification's corners and rows")
+    simulator.add_argument("--limits", default=config.LIMITS_FILE, help="the locked specification's corners and rows")
     simulator.add_argument("--bench-folder", default="benches", help="folder of the bench decks")
     simulator.add_argument("--jobs", type=int, help="worker count, the cores this process may run on unless given")
     simulator.add_argument("--out", default="build/sim", help="folder for the tables, plots and run folders")

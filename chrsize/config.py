@@ -6,6 +6,9 @@ from pathlib import Path
 from chrsize import pdk
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "wcs", "bcs")
+# the locked specification's corners and rows, as make and CI see it from the project's root
+LIMITS_FILE = "signoff/lna.limits.toml"
 
 
 class ConfigError(pdk.KitError, ValueError):
@@ -212,3 +215,38 @@ def load_limits(path):
         if "min" not in row and "max" not in row:
             raise ConfigError(f"{path}: [[spec]] '{row['name']}' has neither min nor max")
     return corners, rows
+
+
+def kit_corner(corner):
+    # the kit's sections of a corner of the limits file; passives left out are typical
+    passives = {}
+    for key in ("res", "cap"):
+        passives[key] = corner.get(key, "typ")
+        if passives[key] not in PASSIVES:
+            raise ConfigError(f"corner {corner['name']} names {key} '{passives[key]}', "
+                              f"not one of {', '.join(PASSIVES)}")
+    return {"name": corner["name"], "mos": f"mos_{corner['process']}", "vdd": corner["vdd"], "temp": corner["temp"],
+            **passives}
+
+
+def typical(corners):
+    found = [corner for corner in corners if corner["process"] == "tt"]
+    if len(found) != 1:
+        raise ConfigError("the limits name no single typical corner")
+    return found[0]
+
+
+def named_corners(text, corners):
+    # a comma-separated choice among the corners of the limits file, every corner when text is empty
+    if not text:
+        return list(corners)
+    names = [item.strip() for item in text.split(",")]
+    known = {corner["name"]: corner for corner in corners}
+    chosen = []
+    for name in names:
+        if name not in known:
+            raise ConfigError(f"unknown corner '{name}': choose from {', '.join(known)}")
+        if known[name] in chosen:
+            raise ConfigError(f"corner list '{text}' names {name} twice")
+        chosen.append(known[name])
+    return chosen

@@ -58,8 +58,10 @@ def point(text):
 
 def tables(args):
     runs, pre_layout = lut.requested(args)
-    return [lut.load(dev, corner=corner, temp=temp, rf=args.rf, folder=args.out, pre_layout=pre_layout,
-                     finger_width=args.finger_width) for dev, corner, temp in runs]
+    return [lut.load(dev, corner=section, temp=temp, rf=args.rf, folder=args.out, pre_layout=pre_layout,
+                     finger_width=args.finger_width,
+                     make=lut.command(dev, corner, temp, args.finger_width, args.rf, pre_layout, args.out))
+            for dev, corner, section, temp in runs]
 
 
 def figures(table, where):

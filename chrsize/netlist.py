@@ -6,7 +6,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from chrsize import config, pdk
+from chrsize import circuit, pdk, sizes
+from chrsize.sizes import KEYS, LENGTHS, MODELS
 
 CELL = "lna"
 PORTS = ("in", "out", "vdd", "vss")
@@ -22,83 +23,7 @@ SYMBOLS = {
 }
 # xschem's own pins, labels and title, which carry no device
 DRAWING_SYMBOLS = {"ipin", "opin", "iopin", "lab_pin", "lab_wire", "title"}
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "rppd": "rppd", "cmim": "cap_cmim"}
-KEYS = {
-    "nmos": ("w", "l", "ng", "m"),
-    "pmos": ("w", "l", "ng", "m"),
-    "rppd": ("w", "l", "b", "m"),
-    "cmim": ("w", "l", "m"),
-}
-LENGTHS = ("w", "l")
-SIZES = config.Table({"device": config.Named()})
-DEVICES = {kind: config.Table({"kind": config.STRING, **({"rf": config.BOOLEAN} if kind in ("nmos", "pmos") else {}),
-                               **{key: config.NUMBER for key in keys}})
-           for kind, keys in KEYS.items()}
-COUNTS = {"ng": 1, "m": 1, "b": 0}
 IDEAL = set("RCVIEGLBFH")
-
-# pins in the order of the kit symbols, which is d g s b for MOS, the two ends and the body for rppd,
-# and PLUS and MINUS for cmim
-CONNECTIONS = {
-    "M6": ("gb", "g6", "vss", "vss"),
-    "R6": ("vdd", "gb", "vss"),
-    "C6": ("in", "g6"),
-    "M8": ("gb", "g8", "vdd", "vdd"),
-    "C8": ("in", "g8"),
-    "M1": ("x", "g1", "in", "vss"),
-    "RB": ("in", "vss", "vss"),
-    "R1": ("vdd", "x", "vss"),
-    "C1": ("gb", "g1"),
-    "M2": ("z", "g2", "vss", "vss"),
-    "Cc": ("gb", "g2"),
-    "M3": ("vdd", "g3", "z", "vss"),
-    "C3": ("x", "g3"),
-    "Cz": ("z", "zo"),
-    "M4": ("out", "zo", "vss", "vss"),
-    "Rf": ("out", "zo", "vss"),
-    "RL4": ("vdd", "out", "vss"),
-    "M7": ("out", "vbp", "vdd", "vdd"),
-    "RG6": ("vb6", "g6", "vss"),
-    "RG1": ("vb1", "g1", "vss"),
-    "RG2": ("vb2", "g2", "vss"),
-    "RG3": ("vb3", "g3", "vss"),
-    "RG8": ("vb8", "g8", "vss"),
-    "MB1": ("nb", "nb", "vss", "vss"),
-    "MB2": ("pb", "nb", "nr", "vss"),
-    "RREF": ("nr", "vss", "vss"),
-    "MB3": ("nb", "pb", "vdd", "vdd"),
-    "MB4": ("pb", "pb", "vdd", "vdd"),
-    "MS1": ("pb", "st", "nb", "vss"),
-    "MS2": ("st", "nb", "vss", "vss"),
-    "MS3": ("st", "vss", "vdd", "vdd"),
-    "MB7": ("vb1", "pb", "vdd", "vdd"),
-    "MB8": ("vb1", "vb1", "rbr", "vss"),
-    "RBR": ("rbr", "vss", "vss"),
-    "MB5": ("vb2", "pb", "vdd", "vdd"),
-    "MB6": ("vb2", "vb2", "vss", "vss"),
-    "MB11": ("vb6", "pb", "vdd", "vdd"),
-    "MB12": ("vb6", "vb6", "vss", "vss"),
-    "MB13": ("vb3", "nb", "vss", "vss"),
-    "RB3": ("vdd", "vb3", "vss"),
-    "MB10": ("pc", "nb", "vss", "vss"),
-    "MB9": ("pc", "pc", "vdd", "vdd"),
-    "RFP": ("pc", "vbp", "vss"),
-    "MB15": ("vb8", "nb", "vss", "vss"),
-    "MB14": ("vb8", "vb8", "vdd", "vdd"),
-    "CF1": ("vb1", "vss"),
-    "CF2": ("vb2", "vss"),
-    "CF6": ("vb6", "vss"),
-    "CF3": ("vb3", "vss"),
-    "CFP": ("vbp", "vdd"),
-    "CF8": ("vb8", "vdd"),
-}
-
-# the topology study's gm-boosted stage without the complementary booster, drawn in xschem/study/boosted.sch
-BOOSTER = ("M8", "C8", "RG8", "MB14", "MB15", "CF8")
-TOPOLOGIES = {
-    "complementary": CONNECTIONS,
-    "boosted": {name: pins for name, pins in CONNECTIONS.items() if name not in BOOSTER},
-}
 
 PROBLEM = re.compile(r"error|warning|not found|missing|cannot|can't|unable|failed", re.IGNORECASE)
 # lines that only name paths, which may hold any word
@@ -110,51 +35,6 @@ NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf
 
 class NetlistError(pdk.KitError):
     pass
-
-
-def read_sizes(path):
-    path = Path(path)
-    data = config.check(config.read(path, "sizes file"), SIZES, path)
-    devices = data["device"]
-    if not devices:
-        raise ValueError(f"{path}: no [device.NAME] tables")
-    sizes = {}
-    for name, device in devices.items():
-        sizes[name] = check_device(path, name, device)
-        # check_device has judged every key it reads, so what is left to find is a key it does not know
-        config.check(device, DEVICES[device["kind"]], path, ("device", name))
-    return sizes
-
-
-def check_device(path, name, device):
-    where = f"{path}: device {name}"
-    if not isinstance(device, dict):
-        raise ValueError(f"{where} is not a table")
-    kind = device.get("kind")
-    if kind not in KEYS:
-        raise ValueError(f"{where} has kind {kind!r}, expected one of {', '.join(KEYS)}")
-    result = {"kind": kind}
-    if kind in ("nmos", "pmos"):
-        if not isinstance(device.get("rf"), bool):
-            raise ValueError(f"{where} needs rf = true or false")
-        result["rf"] = device["rf"]
-    for key in KEYS[kind]:
-        value = device.get(key)
-        if key not in device:
-            found = "and has none"
-        elif isinstance(value, (bool, str, list, dict)):
-            found = f"not {config.described(value)}"
-        else:
-            found = f"not {value!r}"
-        if key in LENGTHS:
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                raise ValueError(f"{where} needs {key} as a positive number of um, {found}")
-            result[key] = float(value)
-        else:
-            if isinstance(value, bool) or not isinstance(value, int) or value < COUNTS[key]:
-                raise ValueError(f"{where} needs {key} as a whole number of at least {COUNTS[key]}, {found}")
-            result[key] = value
-    return result
 
 
 def spice_number(text):
@@ -277,18 +157,18 @@ def instances(text):
 
 
 def write_values(sizes_path, schematic_path):
-    sizes = read_sizes(sizes_path)
+    devices = sizes.read(sizes_path)
     schematic_path = Path(schematic_path)
     text = schematic_path.read_text()
     placed = instances(text)
-    missing = sorted(set(sizes) - set(placed))
+    missing = sorted(set(devices) - set(placed))
     if missing:
         raise NetlistError(f"devices of {sizes_path} without an instance in {schematic_path}: {', '.join(missing)}")
-    extra = sorted(set(placed) - set(sizes))
+    extra = sorted(set(placed) - set(devices))
     if extra:
         raise NetlistError(f"instances of {schematic_path} without a device in {sizes_path}: {', '.join(extra)}")
     edits = []
-    for name, device in sizes.items():
+    for name, device in devices.items():
         instance = placed[name]
         kind, rf = SYMBOLS[instance["symbol"]]
         if kind != device["kind"] or (rf is not None and rf != device["rf"]):
@@ -461,9 +341,11 @@ def instance_line(where, words, inside):
             "model": words[first - 1].lower(), "parameters": parameters, "inside": inside}
 
 
-def compare(netlist_path, sizes_path, topology="complementary"):
-    connections = TOPOLOGIES[topology]
-    sizes = read_sizes(sizes_path)
+def compare(netlist_path, sizes_path, table=None):
+    # against the LNA's device table unless another, such as a topology of it, is given
+    table = table or circuit.lna()
+    connections = table.connections()
+    found = sizes.read(sizes_path)
     ports, devices, others = read_netlist(netlist_path)
     differences = []
     if ports != PORTS:
@@ -471,7 +353,7 @@ def compare(netlist_path, sizes_path, topology="complementary"):
     for where, name, inside in others:
         form = "an ideal element" if name[0].upper() in IDEAL else "not a kit device instance"
         differences.append(f"{name} ({where}) is {form}")
-    wanted = {name.lower(): name for name in sizes}
+    wanted = {name.lower(): name for name in found}
     seen = {}
     for device in devices:
         if not device["inside"]:
@@ -485,17 +367,17 @@ def compare(netlist_path, sizes_path, topology="complementary"):
             differences.append(f"{device['name']} appears twice in the netlist")
             continue
         seen[key] = device
-        differences += compare_device(wanted[key], sizes[wanted[key]], device, connections)
+        differences += compare_device(wanted[key], found[wanted[key]], device, connections)
     for key, name in wanted.items():
         if key not in seen:
             differences.append(f"{name} is in {sizes_path} but not in the netlist")
     for name in connections:
         if name.lower() not in wanted:
-            differences.append(f"{name} of the connection table is not in {sizes_path}")
+            differences.append(f"{name} of the device table is not in {sizes_path}")
     return differences
 
 
-def compare_device(name, size, device, connections=CONNECTIONS):
+def compare_device(name, size, device, connections):
     differences = []
     kind = size["kind"]
     if device["model"] != MODELS[kind]:
@@ -515,7 +397,7 @@ def compare_device(name, size, device, connections=CONNECTIONS):
             differences.append(f"{name}: {key}={parameters[key]:g} in the netlist, {expected:g} in the sizes")
     pins = connections.get(name)
     if pins is None:
-        differences.append(f"{name}: not in the connection table")
+        differences.append(f"{name}: not in the device table")
     elif device["nodes"] != pins:
         differences.append(f"{name}: pins {' '.join(device['nodes'])}, expected {' '.join(pins)}")
     return differences
@@ -525,7 +407,7 @@ def main(args):
     changed = write_values(args.sizes, args.schematic)
     print(f"netlist: {args.schematic} {'takes new values' if changed else 'holds the current values'}")
     path = export(args.schematic, args.out)
-    differences = compare(path, args.sizes, args.topology)
+    differences = compare(path, args.sizes, circuit.lna().topology(args.topology))
     if differences:
         raise NetlistError(f"{path} differs from {args.sizes}: " + "; ".join(differences))
     print(f"netlist: {path}")

@@ -1,5 +1,7 @@
 import math
 
+from chrsize.constants import GRID, snap
+
 # rppd sheet resistance (ohm/sq) and cap_cmim area capacitance (F/um2) of cornerRES.lib and cornerCAP.lib
 SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
 AREA = {"typ": 1.5e-15, "wcs": 1.1 * 1.5e-15, "bcs": 0.9 * 1.5e-15}
@@ -13,7 +15,6 @@ HEAD = 35.0
 BODY_TC1 = 170e-6
 BODY_TC2 = 0.4e-6
 HEAD_TC1 = -950e-6
-GRID = 0.005
 
 
 def check_corner(table, corner):
@@ -36,7 +37,7 @@ def rppd_length(ohms, w):
     if ohms <= heads:
         raise ValueError(f"{ohms:.1f} ohm is below the {heads:.1f} ohm of the heads of a {w} um rppd")
     length = (ohms - heads) * (w + WIDENING) / SHEET["typ"]
-    return max(GRID, round(length / GRID) * GRID)
+    return max(GRID, snap(length))
 
 
 def cmim_capacitance(w, l, corner="typ", m=1):
@@ -52,4 +53,4 @@ def cmim_side(farads):
     # square plate: area A s^2 + 4 P s = C
     a, p = AREA["typ"], PERIMETER
     side = (-4 * p + math.sqrt(16 * p * p + 4 * a * farads)) / (2 * a)
-    return max(GRID, round(side / GRID) * GRID)
+    return max(GRID, snap(side))

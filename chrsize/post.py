@@ -6,10 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from chrsize import ngspice
+from chrsize.constants import BOLTZMANN, KELVIN, REFERENCE_TEMP
 
-BOLTZMANN = 1.380649e-23
-REFERENCE_TEMP = 290.0
-KELVIN = 273.15
 GIGA = 1e9
 # frequencies that the benches name, in Hz
 SPOT = 5.2e9

@@ -12,11 +12,9 @@ from pathlib import Path
 import numpy as np
 
 from chrsize import config, netlist as netlists, ngspice, pdk, post
+from chrsize.constants import KELVIN, REFERENCE_TEMP
 
 BENCHES = ("ac", "sp", "noise", "twotone", "trnoise")
-# the sign-off corners as the kit names their MOS sections
-PROCESSES = {"mos_tt": "tt", "mos_ss": "ss", "mos_ff": "ff"}
-PASSIVES = {None: "typ", "typ": "typ", "wcs": "wcs", "bcs": "bcs"}
 CELL = "lna"
 DUT = "xdut"
 S11_AGREEMENT_DB = 0.2
@@ -31,50 +29,18 @@ class SimError(pdk.KitError):
     pass
 
 
-# specification
-
-def load_limits(path):
-    # every key and type is checked before any run
-    return config.load_limits(path)
-
-
-def choose_corners(text, corners):
-    chosen = []
-    for item in [item.strip() for item in text.split(",")]:
-        if item not in PROCESSES:
-            raise SimError(f"unknown corner '{item}': choose from {', '.join(PROCESSES)}")
-        found = [corner for corner in corners if corner["process"] == PROCESSES[item]]
-        if len(found) != 1:
-            raise SimError(f"the limits name {len(found)} corners of process {PROCESSES[item]}, not one")
-        if found[0] in chosen:
-            raise SimError(f"corner list '{text}' names {item} twice")
-        chosen.append(found[0])
-    return chosen
-
-
-def typical(corners):
-    found = [corner for corner in corners if corner["process"] == "tt"]
-    if len(found) != 1:
-        raise SimError("the limits name no single typical corner for the mismatch samples")
-    return found[0]
-
-
 # decks
 
 def header(corner, seed, netlist, mismatch=False):
     models = pdk.kit_root() / "libs.tech" / "ngspice" / "models"
     suffix = "_mismatch" if mismatch else ""
-    passive = {}
-    for key in ("res", "cap"):
-        if corner.get(key) not in PASSIVES:
-            raise SimError(f"corner {corner['name']} names {key} '{corner.get(key)}', not typ, wcs or bcs")
-        passive[key] = PASSIVES[corner.get(key)]
+    kit = config.kit_corner(corner)
     lines = [
         f"* run at {corner['name']}, {corner['vdd']:g} V, {corner['temp']:g} C"
         + (f", mismatch seed {seed}" if mismatch else ""),
-        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}{suffix}",
-        f".lib {models}/cornerRES.lib res_{passive['res']}{suffix}",
-        f".lib {models}/cornerCAP.lib cap_{passive['cap']}{suffix}",
+        f".lib {models}/cornerMOSlv.lib {kit['mos']}{suffix}",
+        f".lib {models}/cornerRES.lib res_{kit['res']}{suffix}",
+        f".lib {models}/cornerCAP.lib cap_{kit['cap']}{suffix}",
         f".option seed={seed}",
         f".temp {corner['temp']:g}",
         f".param vdd={corner['vdd']:g}",
@@ -161,7 +127,7 @@ def plan_runs(benches, corners, samples, seed, netlist, decks, folder, mismatch_
             deck = compose(decks[bench], corner, seed, netlist)
             jobs.append((bench, corner, seed, None, deck, folder / run_name(bench, corner)))
     if samples:
-        corner = typical(corners)
+        corner = config.typical(corners)
         for bench in mismatch_benches:
             for sample in range(seed, seed + samples):
                 deck = compose(decks[bench], corner, sample, netlist, mismatch=True)
@@ -372,12 +338,12 @@ def instance_names(netlist):
 def excess_table(shares, temp_c, names=None, smallest=5e-4):
     # excess noise factor of each source, referred to the source at 290 K; the source's own is T / 290
     names = names or {}
-    kelvin = temp_c + post.KELVIN
+    kelvin = temp_c + KELVIN
     source = shares["rsource"]
     summed = sum(shares.values())
     rows, others = [], []
     for owner, value in shares.items():
-        excess = value / source * kelvin / post.REFERENCE_TEMP
+        excess = value / source * kelvin / REFERENCE_TEMP
         row = ("source resistor" if owner == "rsource" else names.get(owner, owner), excess, value / summed)
         (rows if owner == "rsource" or excess >= smallest else others).append(row)
     rows.sort(key=lambda row: -row[1])
@@ -470,7 +436,7 @@ def plots(results, folder):
             if bench == "noise":
                 names, values = post.read_raw(run / data)
                 frequency = values[:, names.index("frequency")]
-                kelvin = post.run_temperature(run) + post.KELVIN
+                kelvin = post.run_temperature(run) + KELVIN
                 rs = result["figures"]["rsource_ohm"]
                 curve = [post.noise_figure_db(v ** 2, kelvin, rs) for v in values[:, names.index("inoise_spectrum")]]
             else:
@@ -492,8 +458,8 @@ def plots(results, folder):
 def main(args):
     if args.block != CELL:
         raise SimError(f"unknown block '{args.block}': chrsize sim knows {CELL}")
-    corners_all, rows = load_limits(args.limits)
-    corners = choose_corners(args.corners, corners_all)
+    corners_all, rows = config.load_limits(args.limits)
+    corners = config.named_corners(args.corners, corners_all)
     benches = list(BENCHES) if args.benches is None else [item.strip() for item in args.benches.split(",")]
     if len(set(benches)) != len(benches):
         raise SimError(f"bench list '{args.benches}' names a bench twice")

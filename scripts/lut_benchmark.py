@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from chrsize import lut, ngspice  # noqa: E402
+from chrsize import lut, ngspice, sweep  # noqa: E402
 
 CORNER = "mos_tt"
 TEMP = 27.0
@@ -101,8 +101,8 @@ def main():
     parser.add_argument("--out", default="build/lut_benchmark", help="folder for the tables and run folders")
     args = parser.parse_args()
     out = Path(args.out)
-    if tuple(lut.RAW) != QUANTITIES:
-        raise SystemExit(f"chrsize lut saves {', '.join(lut.RAW)}, the plain deck {', '.join(QUANTITIES)}")
+    if tuple(sweep.RAW) != QUANTITIES:
+        raise SystemExit(f"chrsize lut saves {', '.join(sweep.RAW)}, the plain deck {', '.join(QUANTITIES)}")
     deck = plain_deck(args.dev)
 
     # the ngspice process of chrsize's run alone, apart from parsing and writing its table
@@ -116,7 +116,7 @@ def main():
         return text
 
     ngspice.run = timed
-    # lut.build asks ngspice for its version once, which should not count against the first round
+    # sweep.build asks ngspice for its version once, which should not count against the first round
     ngspice.version()
     chrsize_times, process_times, plain_times = [], [], []
     print(f"{args.dev} {CORNER} {TEMP:g} C, {FINGERS} fingers of {FINGER_WIDTH:g} um, "
@@ -125,9 +125,9 @@ def main():
     for count in range(1, ROUNDS + 1):
         process_seconds.clear()
         start = time.perf_counter()
-        # lut.build's progress line would break up the report
+        # sweep.build's progress line would break up the report
         with contextlib.redirect_stdout(io.StringIO()):
-            results = lut.build([(args.dev, CORNER, TEMP)], list(LENGTHS), FINGER_WIDTH, folder=out / "lut", jobs=1)
+            results = sweep.build([(args.dev, CORNER, TEMP)], list(LENGTHS), FINGER_WIDTH, folder=out / "lut", jobs=1)
         chrsize_times.append(time.perf_counter() - start)
         process_times.append(sum(process_seconds))
 

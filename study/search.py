@@ -11,13 +11,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import candidates  # noqa: E402
-from chrsize import ngspice, pdk, post  # noqa: E402
+from chrsize import circuit, config, ngspice, pdk, post  # noqa: E402
 
-# mos, passives, vdd and temperature
-CORNERS = {
-    "tt": ("mos_tt", "typ", 1.2, 27),
-    "slow_hot": ("mos_ss", "wcs", 1.14, 85),
-    "fast_cold": ("mos_ff", "bcs", 1.26, -40),
+# the crossings outside the locked file's corners, as mos, passives, vdd and temperature
+CROSSINGS = {
     "ss_cold": ("mos_ss", "typ", 1.2, -40),
     "ff_hot_low": ("mos_ff", "typ", 1.14, 85),
     "ss_bcs_hot_low": ("mos_ss", "bcs", 1.14, 85),
@@ -26,7 +23,8 @@ CORNERS = {
     "sf": ("mos_sf", "typ", 1.2, 27),
     "fs": ("mos_fs", "typ", 1.2, 27),
 }
-SIGNOFF = ("tt", "slow_hot", "fast_cold")
+SIGNOFF = {corner["name"]: config.kit_corner(corner)
+           for corner in config.load_limits(Path(__file__).resolve().parents[1] / config.LIMITS_FILE)[0]}
 BOUNDS = dict(finger=(1.5, 6), m6=(6, 40), m1=(1, 8), m2=(3, 30), m3=(1, 12), m4=(6, 36), m7=(2, 36),
               finger7=(0.5, 5), l7=(0.13, 1.0), R6=(60, 500), RB=(250, 1500), R1=(250, 1800), Rf=(150, 1500),
               RL4=(120, 1000), C6=(0.5e-12, 6e-12), C1=(0.5e-12, 5e-12), Cc=(0.3e-12, 4e-12), C3=(0.3e-12, 4e-12),
@@ -35,7 +33,7 @@ BOUNDS = dict(finger=(1.5, 6), m6=(6, 40), m1=(1, 8), m2=(3, 30), m3=(1, 12), m4
 BOOSTER = dict(m8=(1, 30), finger8=(1, 5), l8=(0.13, 0.2), C8=(0.5e-12, 6e-12), I8=(0.2e-3, 4e-3))
 COUNTS = {"m1", "m2", "m3", "m4", "m6", "m7", "m8"}
 # the start-up devices sit in triode by design
-STARTUP = {"MS1", "MS2", "MS3"}
+STARTUP = set(circuit.lna().named("startup"))
 # the figures that ngspice prints, and the sweeps it writes for chrsize.post to read
 FIGURES = {"idd": "idd_ma", "gain": "gain_db", "s11": "s11_db"}
 OUTPUTS = ("ac.data", "noise.raw")
@@ -44,7 +42,8 @@ RSOURCE = 50.0
 
 # layout allowance: cap_cmim has no plate-to-substrate capacitance in the kit's model, so 9 fF a pF is put
 # on the gate side of each coupling plate, and a few femtofarads of wiring on the signal nodes
-PLATES = {"C6": "g6", "C1": "g1", "Cc": "g2", "C3": "g3", "Cz": "zo", "C8": "g8"}
+GATES = {device.pins[1] for device in circuit.lna().devices.values() if device.transistor}
+PLATES = {name: next(pin for pin in pins if pin in GATES) for name, pins in circuit.lna().coupling().items()}
 WIRING = {"in": 15e-15, "x": 5e-15, "gb": 5e-15, "z": 5e-15, "zo": 5e-15, "out": 5e-15}
 
 
@@ -53,8 +52,7 @@ def plates(values):
     if "netlist" in values:
         found = re.findall(r"^x(\w+) \S+ \S+ cap_cmim w=(\S+) l=(\S+)", values["netlist"], re.M | re.I)
         return {name: (float(w) * 1e6, float(l) * 1e6) for name, w, l in found}
-    return {name: (size["w"], size["l"]) for name, (kind, rf, pins, size) in candidates.devices(values).items()
-            if kind == "cmim"}
+    return {name: (size["w"], size["l"]) for name, size in candidates.devices(values).items() if size["kind"] == "cmim"}
 
 
 def allowance(values):
@@ -72,11 +70,20 @@ def transistors(values):
     if "netlist" in values:
         found = re.findall(r"^x(\w+) .* sg13_lv_(nmos|pmos) ", values["netlist"], re.M | re.I)
         return [(name.upper() if name.lower().startswith("m") else name, kind) for name, kind in found]
-    return [(name, kind) for name, (kind, rf, pins, size) in candidates.devices(values).items() if kind in ("nmos", "pmos")]
+    return [(name, size["kind"]) for name, size in candidates.devices(values).items() if size["kind"] in ("nmos", "pmos")]
+
+
+def settings(corner):
+    # the kit's sections, supply and temperature of a corner of the locked file or of a crossing
+    if corner in SIGNOFF:
+        kit = SIGNOFF[corner]
+        return kit["mos"], kit["res"], kit["cap"], kit["vdd"], kit["temp"]
+    mos, passive, vdd, temp = CROSSINGS[corner]
+    return mos, passive, passive, vdd, temp
 
 
 def deck(values, corner):
-    mos, passive, vdd, temp = CORNERS[corner]
+    mos, res, cap, vdd, temp = settings(corner)
     extra = allowance(values) if values.get("allowance") else ""
     headroom = "\n".join(
         f"print @n.xdut.x{name.lower()}.nsg13_lv_{kind}[vds] @n.xdut.x{name.lower()}.nsg13_lv_{kind}[vdss]"
@@ -84,8 +91,8 @@ def deck(values, corner):
     subcircuit = values["netlist"] if "netlist" in values else candidates.subcircuit(values)
     return f"""study candidate at {corner}
 .lib cornerMOSlv.lib {mos}
-.lib cornerRES.lib res_{passive}
-.lib cornerCAP.lib cap_{passive}
+.lib cornerRES.lib res_{res}
+.lib cornerCAP.lib cap_{cap}
 .temp {temp}
 {subcircuit}
 xdut in out vdd 0 lna
@@ -162,7 +169,7 @@ def sweeps(folder, text):
     return {"edge": post.post_ac(folder, text)["f3db_ghz"], "nf": post.post_noise(folder, text)["nf_db"]}
 
 
-def evaluate(values, corners=SIGNOFF, pool=None):
+def evaluate(values, corners=tuple(SIGNOFF), pool=None):
     if pool is None:
         with ThreadPoolExecutor(len(corners)) as own:
             return dict(zip(corners, own.map(lambda corner: simulate(values, corner), corners)))
@@ -260,7 +267,7 @@ def main(argv=None):
         if args.halve:
             # the fault halves M2 alone, so the replica line stays and M2's current halves with its width
             values = dict(values, m2=values["m2"] // 2, I2=values["I2"] * (values["m2"] // 2) / values["m2"])
-        corners = [name for name in CORNERS if name not in SIGNOFF] if args.crossings else SIGNOFF
+        corners = list(CROSSINGS) if args.crossings else list(SIGNOFF)
         show(evaluate(values, corners))
     except pdk.KitError as error:
         print(f"search: {error}", file=sys.stderr)

@@ -7,11 +7,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from chrsize import cli, lut, netlist, ngspice, size
+from chrsize import cli, netlist, ngspice, size, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "lna_sizes.toml"
 SPEC = ROOT / "specs" / "lna_5g.toml"
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
 
 
 def chrsize(*words):
@@ -34,12 +35,11 @@ def corner_tables(tmp_path_factory):
     # both models of both devices at the three sign-off corners, with the finger widths and lengths
     # that the specification names, which chrsize size lna asks of the tables
     folder = tmp_path_factory.mktemp("lut")
-    spec = size.load_spec(SPEC)
+    spec = size.load_spec(SPEC, LIMITS)
     for kind in size.KINDS:
-        runs = [(f"sg13_lv_{kind}", spec["corners"][corner]["mos"], spec["corners"][corner]["temp"])
-                for corner in size.SIGNOFF_CORNERS]
+        runs = [(f"sg13_lv_{kind}", corner["mos"], corner["temp"]) for corner in spec["corners"].values()]
         for rf in (False, True):
-            lut.build(runs, size.table_lengths(spec, kind), spec["sizing"]["finger_width"][kind], rf, 1, folder,
+            sweep.build(runs, size.table_lengths(spec, kind), spec["sizing"]["finger_width"][kind], rf, 1, folder,
                       min(len(runs), ngspice.cores()))
     return folder
 

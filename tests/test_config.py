@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from conftest import chrsize
 
-from chrsize import config, netlist, ngspice, size
+from chrsize import circuit, config, netlist, ngspice, size, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "lna_5g.toml"
@@ -54,29 +54,44 @@ def one_line(message, path, words):
 
 def test_committed_files_load():
     assert size.load_spec(SPEC)["sizing"]["M6"]["current"] == pytest.approx(4.38e-3)
-    assert set(netlist.read_sizes(SIZES)) == set(netlist.CONNECTIONS)
+    assert list(sizes.read(SIZES)) == list(circuit.lna())
     corners, rows = config.load_limits(LIMITS)
     assert [corner["name"] for corner in corners] == ["tt", "slow_hot", "fast_cold"]
     assert "gain" in [row["name"] for row in rows]
 
 
+def test_makefile_names_the_locked_corners():
+    # the Makefile names the corners of the locked file, in its order, and no kit section
+    text = (ROOT / "Makefile").read_text()
+    found = re.search(r"^CORNERS := (.*)$", text, re.MULTILINE)
+    assert found
+    assert found.group(1).split() == [corner["name"] for corner in config.load_limits(LIMITS)[0]]
+    assert not re.search(r"mos_(tt|ss|ff|sf|fs)", text)
+
+
+def test_spec_names_no_corner_and_no_limit():
+    text = SPEC.read_text()
+    assert not re.search(r"^\[(limits|corners)", text, re.MULTILINE)
+    assert not re.search(r"\bmos_(tt|ss|ff|sf|fs)\b", text)
+
+
 @pytest.mark.parametrize("path", sorted((ROOT / "design" / "study").glob("*_sizes.toml")), ids=lambda path: path.name)
 def test_study_sizes_load(path):
-    assert netlist.read_sizes(path)
+    assert sizes.read(path)
 
 
 # specification through chrsize size lna
 
 SPEC_CASES = {
     "string current": ("[sizing.M6]", "current", 'current = "4.38e-3"', "[sizing.M6] current is a string, not a number"),
-    "string gain": ("[limits]", "gain_db", 'gain_db = "15 dB"', "[limits] gain_db is a string, not a number"),
-    "boolean temp": ("[corners.slow_hot]", "temp", "temp = true", "[corners.slow_hot] temp is true or false"),
+    "string gain": ("[sizing.M6]", "gain", 'gain = "5 dB"', "[sizing.M6] gain is a string, not a number"),
+    "boolean vdd": ("[conditions]", "vdd", "vdd = true", "[conditions] vdd is true or false"),
     "short band": ("[conditions]", "band", "band = [2.0e9]", "[conditions] band holds 1 item, not 2"),
     "string in band": ("[conditions]", "band", 'band = [2.0e9, "5.8e9"]', "[conditions] band[1] is a string"),
     "nan": ("[sizing.C8]", "farads", "farads = nan", "[sizing.C8] farads is nan, not a finite number"),
     "missing headroom": ("[sizing]", "headroom", None, "[sizing] has no 'headroom'"),
-    "missing mos": ("[corners.fast_cold]", "mos", None, "[corners.fast_cold] has no 'mos'"),
-    "unknown key": ("[limits]", None, "idd_max = 12.0", "unknown key 'idd_max' in [limits]"),
+    "missing vds": ("[sizing.M2]", "vds", None, "[sizing.M2] has no 'vds'"),
+    "unknown key": ("[conditions]", None, "frequncy = 5e9", "unknown key 'frequncy' in [conditions]"),
     "unknown section": ("[sizing.C8]", None, "farads = 4.22e-12\n[sizing.C9]", "unknown key 'C9' in [sizing]"),
 }
 
@@ -115,8 +130,8 @@ def test_garbled_spec_stops_the_sizing(tmp_path):
 
 
 def test_integer_where_the_spec_has_a_float_loads(tmp_path):
-    spec = edited(SPEC, tmp_path, "[corners.tt]", "vdd", "vdd = 1")
-    assert size.load_spec(spec)["corners"]["tt"]["vdd"] == 1
+    spec = edited(SPEC, tmp_path, "[conditions]", "vdd", "vdd = 1")
+    assert size.load_spec(spec)["conditions"]["vdd"] == 1
 
 
 def test_committed_spec_passes_the_check_and_stops_at_the_tables(tmp_path):
@@ -139,13 +154,13 @@ SIZES_CASES = {
 }
 
 
-def export_from(sizes, tmp_path):
+def export_from(sizes_path, tmp_path):
     folder = tmp_path / "schematic"
     folder.mkdir()
     shutil.copy(SCHEMATIC, folder / "lna.sch")
     shutil.copy(SYMBOL, folder / "lna.sym")
     out = tmp_path / "netlist"
-    status, printed = chrsize("netlist", "--sizes", str(sizes), "--schematic", str(folder / "lna.sch"),
+    status, printed = chrsize("netlist", "--sizes", str(sizes_path), "--schematic", str(folder / "lna.sch"),
                               "--out", str(out))
     assert not out.exists()
     assert (folder / "lna.sch").read_text() == SCHEMATIC.read_text()
@@ -154,22 +169,22 @@ def export_from(sizes, tmp_path):
 
 @pytest.mark.parametrize("header, key, line, words", SIZES_CASES.values(), ids=SIZES_CASES.keys())
 def test_wrong_sizes_stop_the_export(tmp_path, header, key, line, words):
-    sizes = edited(SIZES, tmp_path, header, key, line)
-    status, printed = export_from(sizes, tmp_path)
+    sizes_path = edited(SIZES, tmp_path, header, key, line)
+    status, printed = export_from(sizes_path, tmp_path)
     assert status == 2
-    one_line(printed, sizes, words)
+    one_line(printed, sizes_path, words)
 
 
 def test_garbled_sizes_stop_the_export(tmp_path):
-    sizes = garbled(SIZES, tmp_path)
-    status, printed = export_from(sizes, tmp_path)
+    sizes_path = garbled(SIZES, tmp_path)
+    status, printed = export_from(sizes_path, tmp_path)
     assert status == 2
-    assert "not valid TOML" in one_line(printed, sizes, [])
+    assert "not valid TOML" in one_line(printed, sizes_path, [])
 
 
 def test_missing_sizes_stop_the_export(tmp_path):
-    sizes = tmp_path / "none.toml"
-    status, printed = export_from(sizes, tmp_path)
+    sizes_path = tmp_path / "none.toml"
+    status, printed = export_from(sizes_path, tmp_path)
     assert status == 2
     assert "sizes file not found" in printed
 

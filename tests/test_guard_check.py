@@ -2,8 +2,9 @@ import klayout.db as db
 import pytest
 
 from chrsize import cli
+from chrsize.constants import GRID
 from chrsize.layout import check
-from chrsize.layout.draw import GRID, Rect, box, contacts, layer_index, ring
+from chrsize.layout.draw import Rect, box, contacts, layer_index, ring
 from chrsize.layout.guard import WIDTH, guard
 from chrsize.layout.mos import mos
 from chrsize.layout.tech import tech

@@ -9,12 +9,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from chrsize import cli, lut, ngspice
+from chrsize import cli, lut, ngspice, sweep
+from chrsize.constants import BOLTZMANN
 from conftest import ROOT
 
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
 LENGTHS = "0.13,0.2,0.4"
 FINGER = 5.0
-BOLTZMANN = 1.380649e-23
 # relative error of the lookup against a direct ngspice operating point of the unit at
 # VGS 0.6125, VDS 0.625, VSB 0.075 (between grid lines), mos_tt, 27 C.
 # On a listed L the measured errors were, nmos then pmos: id_w 0.86 and 0.86 percent,
@@ -247,8 +248,8 @@ def ac_capacitances(folder, vgs, vds, vsb):
                   f"vs{driven} s{driven} 0 0" + (" ac 1" if driven == "s" else ""),
                   f"vb{driven} b{driven} 0 {-vsb}",
                   f"x{driven} d{driven} g{driven} s{driven} b{driven} sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1"]
-    omega = f"(2 * pi * {lut.AC_FREQUENCY:g})"
-    lines += [".control", "set num_threads=1", "op", "print @n.xg.nsg13_lv_nmos[gm]", f"ac lin 1 {lut.AC_FREQUENCY:g} {lut.AC_FREQUENCY:g}",
+    omega = f"(2 * pi * {sweep.AC_FREQUENCY:g})"
+    lines += [".control", "set num_threads=1", "op", "print @n.xg.nsg13_lv_nmos[gm]", f"ac lin 1 {sweep.AC_FREQUENCY:g} {sweep.AC_FREQUENCY:g}",
               f"let cgg = -imag(i(vgg)) / {omega}", f"let cgd = imag(i(vgd)) / {omega}",
               f"let cgs = imag(i(vgs)) / {omega}", f"let cdb = imag(i(vbd)) / {omega}",
               f"let csb = imag(i(vbs)) / {omega}", "print cgg cgd cgs cdb csb", ".endc", ".end"]
@@ -398,33 +399,33 @@ def test_lookup_outside_grid_fails(tables):
 
 def ac_plots(count, value=1e-15, frequency=None, flip=False):
     # one plot an ac point, each current giving the capacitance value in F with the sign it is read with
-    omega = 2 * math.pi * lut.AC_FREQUENCY
-    names = ["frequency"] + lut.ac_saved(count)
-    signs = [sign for _, _, sign in lut.AC_CAPACITANCES.values()] * count
-    row = [complex(frequency or lut.AC_FREQUENCY, 0)] + [complex(1e-3, -sign * value * omega) for sign in signs]
+    omega = 2 * math.pi * sweep.AC_FREQUENCY
+    names = ["frequency"] + sweep.ac_saved(count)
+    signs = [sign for _, _, sign in sweep.AC_CAPACITANCES.values()] * count
+    row = [complex(frequency or sweep.AC_FREQUENCY, 0)] + [complex(1e-3, -sign * value * omega) for sign in signs]
     if flip:
         names[1], names[2] = names[2], names[1]
-    points = lut.grid(lut.AC_VGS_STEP).size * lut.grid(lut.AC_VDS_STEP).size
+    points = lut.grid(sweep.AC_VGS_STEP).size * lut.grid(sweep.AC_VDS_STEP).size
     return [ngspice.Plot("ac", "AC Analysis", "complex", names, np.array([row])) for _ in range(points)]
 
 
 def test_ac_currents_read_as_capacitances():
-    values = lut.parse_ac(ac_plots(2, 3e-15), 2)
-    assert values.shape == (2, len(lut.AC_CAPACITANCES), 27, 14)
+    values = sweep.parse_ac(ac_plots(2, 3e-15), 2)
+    assert values.shape == (2, len(sweep.AC_CAPACITANCES), 27, 14)
     assert np.allclose(values, 3e-15, rtol=1e-12, atol=0)
 
 
 def test_garbled_ac_run_fails():
     with pytest.raises(lut.LutError, match="ac points"):
-        lut.parse_ac(ac_plots(2)[:-1], 2)
+        sweep.parse_ac(ac_plots(2)[:-1], 2)
     with pytest.raises(lut.LutError, match="saved currents"):
-        lut.parse_ac(ac_plots(2, flip=True), 2)
+        sweep.parse_ac(ac_plots(2, flip=True), 2)
     with pytest.raises(lut.LutError, match="saved currents"):
-        lut.parse_ac(ac_plots(2), 3)
+        sweep.parse_ac(ac_plots(2), 3)
     with pytest.raises(lut.LutError, match="not at"):
-        lut.parse_ac(ac_plots(2, frequency=1e9), 2)
+        sweep.parse_ac(ac_plots(2, frequency=1e9), 2)
     with pytest.raises(lut.LutError, match="not finite"):
-        lut.parse_ac(ac_plots(2, float("nan")), 2)
+        sweep.parse_ac(ac_plots(2, float("nan")), 2)
 
 
 def test_ac_correction_by_hand():
@@ -433,11 +434,11 @@ def test_ac_correction_by_hand():
     lengths, finger = [0.13], 5.0
     width = lut.FINGERS * finger * 1e-6
     shape = (1, len(lut.VSB), lut.grid(lut.VGS_STEP).size, lut.grid(lut.VDS_STEP).size)
-    arrays = {f"{key}_w": np.ones(shape) for key in lut.AC_CAPACITANCES}
+    arrays = {f"{key}_w": np.ones(shape) for key in sweep.AC_CAPACITANCES}
     arrays.update(gm_w=np.full(shape, 2 * math.pi), gm_id=np.ones(shape))
-    coarse = lut.grid(lut.AC_VGS_STEP)
-    ramp = np.broadcast_to((1 + coarse)[None, None, :, None], (len(lut.VSB), len(lut.AC_CAPACITANCES), coarse.size, 14))
-    result = lut.corrected(arrays, ramp * width, lengths, finger)
+    coarse = lut.grid(sweep.AC_VGS_STEP)
+    ramp = np.broadcast_to((1 + coarse)[None, None, :, None], (len(lut.VSB), len(sweep.AC_CAPACITANCES), coarse.size, 14))
+    result = sweep.corrected(arrays, ramp * width, lengths, finger)
     fine = lut.grid(lut.VGS_STEP)
     assert np.allclose(result["cgg_w"][0, 0, :, 3], 1 + fine)
     assert result["cgg_w"][0, 2, 5, 7] == pytest.approx(1 + 0.125, abs=0)
@@ -512,7 +513,8 @@ def test_lengths_sorted_in_both_orders():
         (["--dev", "sg13_lv_nmos", "--l", "0.13,0.130"], "twice"),
         (["--dev", "sg13_lv_nmos,sg13_lv_nmos"], "twice"),
         (["--dev", "sg13_lv_nmos", "--temp", "27,27.0"], "twice"),
-        (["--dev", "sg13_lv_nmos", "--corners", "mos_xx"], "unknown corner mos_xx"),
+        (["--dev", "sg13_lv_nmos", "--corners", "mos_ss"], "unknown corner 'mos_ss'"),
+        (["--dev", "sg13_lv_nmos", "--corners", "tt,tt"], "names tt twice"),
         (["--dev", "sg13_lv_nmos", "--temp", "hot"], "'hot' is not a number"),
         (["--dev", "sg13_lv_nmos", "--finger-width", "0.149"], "finger width"),
         (["--dev", "sg13_lv_nmos", "--finger-width", "10.01"], "finger width"),
@@ -543,7 +545,7 @@ def test_ngspice_error_fails_and_keeps_the_table(tables, tmp_path, monkeypatch, 
         # a model library that does not load
         return "broken deck\n.lib nosuch.lib mos_tt\n.control\nset num_threads=1\nop\n.endc\n.end\n"
 
-    monkeypatch.setattr(lut, "deck", broken)
+    monkeypatch.setattr(sweep, "deck", broken)
     assert cli.main(["lut", "--dev", "sg13_lv_nmos", "--l", "0.13", "--out", str(tmp_path)]) == 2
     error = capsys.readouterr().err
     assert "nosuch.lib" in error and Path(name).stem in error
@@ -562,54 +564,76 @@ def test_failed_write_keeps_the_table(tables, tmp_path, monkeypatch):
 
     monkeypatch.setattr(lut.np, "savez", partial)
     with pytest.raises(OSError, match="disk full"):
-        lut.sweep("sg13_lv_nmos", lengths=[0.13], folder=tmp_path)
+        sweep.sweep("sg13_lv_nmos", lengths=[0.13], folder=tmp_path)
     assert (tmp_path / name).read_bytes() == before
     assert [path.name for path in tmp_path.iterdir() if path.is_file()] == [name]
 
 
 def test_garbled_sweep_fails(tables):
     folder, _ = tables
-    path = folder / "run" / Path(lut.table_name("sg13_lv_nmos", "mos_tt", 27, FINGER)).stem / lut.SWEEP
-    names = lut.saved("sg13_lv_nmos", 3 * len(lut.VSB))
+    path = folder / "run" / Path(lut.table_name("sg13_lv_nmos", "mos_tt", 27, FINGER)).stem / sweep.SWEEP
+    names = sweep.saved("sg13_lv_nmos", 3 * len(lut.VSB))
     plots = ngspice.read_binary(path)
-    assert lut.parse_sweep(plots, names).shape == (12, len(lut.RAW), 53, 27)
+    assert sweep.parse_sweep(plots, names).shape == (12, len(sweep.RAW), 53, 27)
     plot = plots[0]
 
     def changed(**fields):
         return [dataclasses.replace(plot, **fields)]
 
     with pytest.raises(lut.LutError, match="saved vectors"):
-        lut.parse_sweep(plots, names[:-1])
+        sweep.parse_sweep(plots, names[:-1])
     with pytest.raises(lut.LutError, match="saved vectors"):
-        lut.parse_sweep(plots, names[1:] + names[:1])
+        sweep.parse_sweep(plots, names[1:] + names[:1])
     with pytest.raises(lut.LutError, match="points"):
-        lut.parse_sweep(changed(values=plot.values[:-1]), names)
+        sweep.parse_sweep(changed(values=plot.values[:-1]), names)
     undecided = plot.values.copy()
     undecided[5, 7] = np.nan
     with pytest.raises(lut.LutError, match="not finite"):
-        lut.parse_sweep(changed(values=undecided), names)
+        sweep.parse_sweep(changed(values=undecided), names)
     shifted = plot.values.copy()
     shifted[:, 1] += 0.01
     with pytest.raises(lut.LutError, match="grid"):
-        lut.parse_sweep(changed(values=shifted), names)
+        sweep.parse_sweep(changed(values=shifted), names)
     with pytest.raises(lut.LutError, match="one real plot"):
-        lut.parse_sweep(plots + plots, names)
+        sweep.parse_sweep(plots + plots, names)
     with pytest.raises(lut.LutError, match="one real plot"):
-        lut.parse_sweep([], names)
+        sweep.parse_sweep([], names)
 
 
 def test_truncated_sweep_fails(tables, tmp_path):
     folder, _ = tables
-    path = folder / "run" / Path(lut.table_name("sg13_lv_nmos", "mos_tt", 27, FINGER)).stem / lut.SWEEP
-    (tmp_path / lut.SWEEP).write_bytes(path.read_bytes()[:-8])
+    path = folder / "run" / Path(lut.table_name("sg13_lv_nmos", "mos_tt", 27, FINGER)).stem / sweep.SWEEP
+    (tmp_path / sweep.SWEEP).write_bytes(path.read_bytes()[:-8])
     with pytest.raises(ngspice.SimulationError, match="Binary"):
-        ngspice.read_binary(tmp_path / lut.SWEEP)
+        ngspice.read_binary(tmp_path / sweep.SWEEP)
 
 
 def test_missing_table_names_the_command(tmp_path):
+    make = lut.command("sg13_lv_nmos", "slow_hot", 85, 5.0, False, 1, tmp_path)
     with pytest.raises(lut.LutError, match="sg13_lv_nmos_mos_ss_85C_w5_ng2_plain.npz not found.*"
-                                           "chrsize lut --dev sg13_lv_nmos --corners mos_ss --temp=85 --finger-width 5"):
-        lut.load("sg13_lv_nmos", corner="mos_ss", temp=85, folder=tmp_path)
+                                           "chrsize lut --dev sg13_lv_nmos --corners slow_hot --temp=85 --finger-width 5"):
+        lut.load("sg13_lv_nmos", corner="mos_ss", temp=85, folder=tmp_path, make=make)
+
+
+@pytest.mark.parametrize("options, runs", [
+    (["--corners", "slow_hot"], [("sg13_lv_nmos", "slow_hot", "mos_ss", 85)]),
+    (["--corners", "fast_cold,tt"], [("sg13_lv_nmos", "fast_cold", "mos_ff", -40), ("sg13_lv_nmos", "tt", "mos_tt", 27)]),
+    (["--corners", "slow_hot", "--temp", "27,-40"],
+     [("sg13_lv_nmos", "slow_hot", "mos_ss", 27), ("sg13_lv_nmos", "slow_hot", "mos_ss", -40)]),
+])
+def test_corners_take_the_locked_process_and_temperature(options, runs):
+    args = cli.parser().parse_args(["lut", "--dev", "sg13_lv_nmos", *options])
+    assert lut.requested(args)[0] == runs
+
+
+def test_corners_of_another_limits_file(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text().replace("temp = 85\n", "temp = 125\n"))
+    args = cli.parser().parse_args(["lut", "--dev", "sg13_lv_nmos", "--corners", "slow_hot", "--limits", str(limits)])
+    assert lut.requested(args)[0] == [("sg13_lv_nmos", "slow_hot", "mos_ss", 125)]
+    args = cli.parser().parse_args(["lut", "--dev", "sg13_lv_nmos", "--limits", str(tmp_path / "none.toml")])
+    with pytest.raises(lut.LutError, match="limits file not found"):
+        lut.requested(args)
 
 
 def test_garbled_table_fails(tables, tmp_path):
@@ -641,5 +665,57 @@ def test_renamed_table_fails(tables, tmp_path):
 def test_load_unknown_names_fail(tmp_path):
     with pytest.raises(lut.LutError, match="unknown device nokit_nmos"):
         lut.load("nokit_nmos", folder=tmp_path)
-    with pytest.raises(lut.LutError, match="unknown corner"):
+    with pytest.raises(lut.LutError, match="unknown section mos_xx"):
         lut.load("sg13_lv_nmos", corner="mos_xx", folder=tmp_path)
+
+
+# the sizing's lookups past the grid
+
+def toy_table():
+    vgs = lut.grid(lut.VGS_STEP)
+    vds = lut.grid(lut.VDS_STEP)
+    vsb = np.array(lut.VSB)
+    shape = (1, vsb.size, vgs.size, vds.size)
+    # ID/W falls with the square of VSB, so a straight extension is told apart from a fit
+    density = 100 * vgs[None, None, :, None] + 0 * vds[None, None, None, :] - 40 * vsb[None, :, None, None] ** 2
+    arrays = {key: np.ones(shape) for key in lut.QUANTITIES}
+    arrays["id_w"] = np.broadcast_to(density, shape).copy()
+    # gm/ID falls from its peak at VGS 0
+    arrays["gm_id"] = np.broadcast_to(20 - 10 * vgs[None, None, :, None], shape).copy()
+    arrays.update(l=np.array([0.13]), vsb=vsb, vgs=vgs, vds=vds, dev=np.array("sg13_lv_nmos"),
+                  corner=np.array("mos_tt"), temp=np.array(27.0), rf=np.array(True), pre_layout=np.array(1),
+                  finger_width=np.array(2.6), ng=np.array(2), capacitances=np.array("operating point"),
+                  ngspice_version=np.array("toy"), kit=np.array("toy"))
+    return lut.Table(arrays, "toy")
+
+
+def test_body_axis_goes_on_straight_from_its_last_two_points():
+    table = toy_table()
+    # 100 * 0.6 - 40 * 0.45^2 = 51.9 at 0.45 V, and the slope from 0.3 to 0.45 V is -30 A/m per volt
+    assert table.lookup_extended("id_w", 0.6, 0.5, 0.13, 0.3) == pytest.approx(60 - 40 * 0.09)
+    assert table.lookup_extended("id_w", 0.6, 0.5, 0.13, 0.55) == pytest.approx(51.9 - 30 * 0.1)
+    assert table.vgs_extended(48.9, 0.5, 0.13, 0.55) == pytest.approx(0.6, abs=1e-6)
+
+
+def test_body_axis_refuses_a_density_off_the_table():
+    with pytest.raises(lut.LutError):
+        toy_table().vgs_extended(1e6, 0.5, 0.13, 0.55)
+
+
+def test_diode_settles_where_its_gate_is_its_drain():
+    table = toy_table()
+    # 100 VGS = 60 at VSB 0, and 100 VGS - 40 * 0.3^2 = 60 at VSB 0.3 V
+    assert table.diode_vgs(60.0, 0.13) == pytest.approx(0.6, abs=1e-6)
+    assert table.diode_vgs(60.0, 0.13, 0.3) == pytest.approx(0.636, abs=1e-6)
+    # 20 - 10 VGS = 14
+    assert table.diode_at_gm_id(14.0, 0.13) == pytest.approx(0.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("vsb", [0.3, 0.55])
+def test_guarded_gate_voltage_brackets_a_density_off_the_table(vsb):
+    table = toy_table()
+    low = table.lookup_extended("id_w", 0.0, 0.5, 0.13, vsb)
+    high = table.lookup_extended("id_w", lut.TOP, 0.5, 0.13, vsb)
+    assert table.guarded_vgs(low - 1.0, 0.5, 0.13, vsb) == 0.0
+    assert table.guarded_vgs(high + 1.0, 0.5, 0.13, vsb) == 10.0
+    assert table.guarded_vgs(0.5 * (low + high), 0.5, 0.13, vsb) == pytest.approx(0.65, abs=1e-6)

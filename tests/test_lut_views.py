@@ -1,4 +1,3 @@
-import inspect
 from pathlib import Path
 
 import numpy as np
@@ -9,29 +8,6 @@ from chrsize import cli, lut, lut_views
 FINGER = 3.24
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
-
-
-def stand_in_name(dev, corner, temp, finger_width, rf=False, pre_layout=1):
-    rf_part = f"_rf{pre_layout}" if rf else ""
-    return f"{dev}_{corner}_{lut.temperature_label(temp)}_w{finger_width:g}{rf_part}.npz"
-
-
-def stand_in_load(dev, corner="mos_tt", temp=27, rf=False, folder="build/lut", pre_layout=1, finger_width=5.0):
-    path = Path(folder) / lut.table_name(dev, corner, temp, finger_width, rf=rf, pre_layout=pre_layout)
-    if not path.is_file():
-        raise lut.LutError(f"LUT {path} not found: make it with chrsize lut --dev {dev} --corners {corner} "
-                           f"--temp {temp:g} --finger-width {finger_width:g} --out {folder}")
-    with np.load(path, allow_pickle=False) as stored:
-        return lut.Table({key: stored[key] for key in stored.files}, str(path))
-
-
-@pytest.fixture(autouse=True)
-def interface(monkeypatch):
-    # the lut.py on disk may still predate the finger width in its names; these stand-ins follow the
-    # interface that lut_views is written to, and the rewritten lut.py is used as soon as it is there
-    if "finger_width" not in inspect.signature(lut.load).parameters:
-        monkeypatch.setattr(lut, "table_name", stand_in_name)
-        monkeypatch.setattr(lut, "load", stand_in_load)
 
 
 def synthetic(dev=NMOS, corner="mos_tt", temp=27.0, rf=False, pre_layout=1):
@@ -225,8 +201,8 @@ def test_missing_table_names_the_command(tmp_path, capsys, option):
 
 
 def test_plot_writes_three_charts_per_table(tmp_path, capsys):
-    paths = [store(tmp_path, corner=corner) for corner in ("mos_tt", "mos_ss")]
-    assert run(tmp_path, "--dev", NMOS, "--corners", "mos_tt,mos_ss", "--plot") == 0
+    paths = [store(tmp_path, corner="mos_tt", temp=27.0), store(tmp_path, corner="mos_ss", temp=85.0)]
+    assert run(tmp_path, "--dev", NMOS, "--corners", "tt,slow_hot", "--plot") == 0
     printed = capsys.readouterr().out.splitlines()
     suffixes = ("gm_id", "ft", "gain")
     expected = [tmp_path / "plots" / f"{path.stem}_{suffix}.png" for path in paths for suffix in suffixes]

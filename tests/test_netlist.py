@@ -6,12 +6,13 @@ from pathlib import Path
 
 import pytest
 
-from chrsize import cli, netlist
+from chrsize import circuit, cli, netlist, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "lna_sizes.toml"
 SCHEMATIC = ROOT / "xschem" / "lna.sch"
 SYMBOL = ROOT / "xschem" / "lna.sym"
+BOOSTED = circuit.lna().topology("boosted")
 
 
 def copy_schematic(folder):
@@ -88,7 +89,7 @@ def test_subckt_line(exported):
 
 
 def test_every_device_has_a_connection():
-    assert set(netlist.read_sizes(SIZES)) == set(netlist.CONNECTIONS)
+    assert list(sizes.read(SIZES)) == list(circuit.lna())
 
 
 def test_committed_schematic_holds_the_sizes(tmp_path):
@@ -150,10 +151,10 @@ def test_extra_device_found(exported, tmp_path):
 
 
 def test_device_missing_from_sizes_found(exported, tmp_path):
-    sizes = edit_device(tmp_path, "M3", drop=True)
-    differences = netlist.compare(exported, sizes)
+    sizes_path = edit_device(tmp_path, "M3", drop=True)
+    differences = netlist.compare(exported, sizes_path)
     assert any(difference.startswith("XM3 is in the netlist") for difference in differences)
-    assert any(difference.startswith("M3 of the connection table") for difference in differences)
+    assert any(difference.startswith("M3 of the device table") for difference in differences)
 
 
 def test_swapped_plates_found(exported, tmp_path):
@@ -180,7 +181,7 @@ def test_changed_pins_found(exported, tmp_path, name, old, new):
     line = netlist_line(exported, name)
     assert old in line
     changed = edit_netlist(exported, tmp_path, line, line.replace(old, new))
-    pins = " ".join(netlist.CONNECTIONS[name[1:]])
+    pins = " ".join(circuit.lna()[name[1:]].pins)
     assert f"{name[1:]}: pins {pins.replace(old, new)}, expected {pins}" in netlist.compare(changed, SIZES)
 
 
@@ -327,15 +328,15 @@ def test_spice_numbers():
     ("M1", {"kind": '"nfet"'}, "kind 'nfet'"),
 ])
 def test_garbled_sizes_fail(tmp_path, name, values, word):
-    sizes = edit_device(tmp_path, name, **values)
+    sizes_path = edit_device(tmp_path, name, **values)
     with pytest.raises(ValueError, match=word):
-        netlist.read_sizes(sizes)
+        sizes.read(sizes_path)
 
 
 def test_broken_sizes_table_fails(tmp_path):
-    sizes = edit_sizes(tmp_path, "[device.M1]", "[device.M1")
+    sizes_path = edit_sizes(tmp_path, "[device.M1]", "[device.M1")
     with pytest.raises(ValueError, match="lna_sizes.toml"):
-        netlist.read_sizes(sizes)
+        sizes.read(sizes_path)
 
 
 @pytest.mark.parametrize("name, values, key, expected", [
@@ -344,8 +345,8 @@ def test_broken_sizes_table_fails(tmp_path):
     ("M1", {"w": "1e-3"}, "w", 1e-3),
 ])
 def test_sizes_at_their_limits_read(tmp_path, name, values, key, expected):
-    sizes = edit_device(tmp_path, name, **values)
-    assert netlist.read_sizes(sizes)[name][key] == expected
+    sizes_path = edit_device(tmp_path, name, **values)
+    assert sizes.read(sizes_path)[name][key] == expected
 
 
 def test_schematic_values():
@@ -359,39 +360,39 @@ def test_schematic_values():
 
 def test_size_change_reaches_netlist(tmp_path):
     # the planted fault half_cancel_w takes this path
-    half = netlist.read_sizes(SIZES)["M2"]["w"] / 2
-    sizes = edit_device(tmp_path, "M2", w=repr(half))
+    half = sizes.read(SIZES)["M2"]["w"] / 2
+    sizes_path = edit_device(tmp_path, "M2", w=repr(half))
     schematic = copy_schematic(tmp_path / "schematic")
-    assert netlist.write_values(sizes, schematic) is True
+    assert netlist.write_values(sizes_path, schematic) is True
     assert f"name=M2 w={netlist.schematic_value('w', half)} " in schematic.read_text()
-    assert netlist.write_values(sizes, schematic) is False
+    assert netlist.write_values(sizes_path, schematic) is False
     exported = netlist.export(schematic, tmp_path / "netlist")
     assert parameter(netlist_line(exported, "XM2"), "w") == netlist.schematic_value("w", half)
-    assert netlist.compare(exported, sizes) == []
+    assert netlist.compare(exported, sizes_path) == []
     assert any(difference.startswith("M2: w=") for difference in netlist.compare(exported, SIZES))
 
 
 def test_sizes_device_missing_from_schematic_fails(tmp_path):
     extra = '\n[device.M9]\nkind = "nmos"\nrf = false\nw = 1.0\nl = 0.13\nng = 1\nm = 1\n'
-    sizes = edit_sizes(tmp_path, "[device.M1]", extra + "\n[device.M1]")
+    sizes_path = edit_sizes(tmp_path, "[device.M1]", extra + "\n[device.M1]")
     schematic = copy_schematic(tmp_path / "schematic")
     with pytest.raises(netlist.NetlistError, match="without an instance in .*: M9"):
-        netlist.write_values(sizes, schematic)
+        netlist.write_values(sizes_path, schematic)
     assert schematic.read_text() == SCHEMATIC.read_text()
 
 
 def test_schematic_device_missing_from_sizes_fails(tmp_path):
-    sizes = edit_device(tmp_path, "RB", drop=True)
+    sizes_path = edit_device(tmp_path, "RB", drop=True)
     schematic = copy_schematic(tmp_path / "schematic")
     with pytest.raises(netlist.NetlistError, match="without a device in .*: RB"):
-        netlist.write_values(sizes, schematic)
+        netlist.write_values(sizes_path, schematic)
 
 
 def test_kind_mismatch_fails(tmp_path):
-    sizes = edit_device(tmp_path, "M1", rf="false")
+    sizes_path = edit_device(tmp_path, "M1", rf="false")
     schematic = copy_schematic(tmp_path / "schematic")
     with pytest.raises(netlist.NetlistError, match="M1 is nmos .* uses sg13_lv_rf_nmos"):
-        netlist.write_values(sizes, schematic)
+        netlist.write_values(sizes_path, schematic)
 
 
 def test_foreign_symbol_fails(tmp_path):
@@ -406,15 +407,15 @@ def test_foreign_symbol_fails(tmp_path):
 
 def test_write_values_keeps_xschem_layout(tmp_path):
     # xschem saves an edited instance with one attribute a line
-    sizes = tmp_path / "sizes.toml"
-    sizes.write_text('[device.M1]\nkind = "nmos"\nrf = true\nw = 8.0\nl = 0.13\nng = 2\nm = 3\n')
+    sizes_path = tmp_path / "sizes.toml"
+    sizes_path.write_text('[device.M1]\nkind = "nmos"\nrf = true\nw = 8.0\nl = 0.13\nng = 2\nm = 3\n')
     schematic = tmp_path / "cell.sch"
     schematic.write_text("v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
                          "T {C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R9}} 0 -100 0 0 0.4 0.4 {}\n"
                          "C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1\nl=0.72u\nw=1.0u\nm=1\n"
                          "rfmode=1\nmodel=sg13_lv_nmos\nspiceprefix=X\ndesc=\"a \\\"quoted\\\" w=2u\"\n}\n"
                          "C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=g1}\n")
-    assert netlist.write_values(sizes, schematic) is True
+    assert netlist.write_values(sizes_path, schematic) is True
     text = schematic.read_text()
     assert ("{name=M1\nl=0.13e-6\nw=8e-6\nm=3\nrfmode=1\nmodel=sg13_lv_nmos\nspiceprefix=X\n"
             "desc=\"a \\\"quoted\\\" w=2u\"\nng=2\n}") in text
@@ -547,9 +548,9 @@ def test_main_writes_and_exports(tmp_path, capsys):
 
 
 def test_main_fails_on_bad_sizes(tmp_path, capsys):
-    sizes = edit_device(tmp_path, "M1", ng="0")
+    sizes_path = edit_device(tmp_path, "M1", ng="0")
     schematic = copy_schematic(tmp_path / "schematic")
-    assert cli.main(["netlist", "--sizes", str(sizes), "--schematic", str(schematic), "--out", str(tmp_path / "netlist")]) == 2
+    assert cli.main(["netlist", "--sizes", str(sizes_path), "--schematic", str(schematic), "--out", str(tmp_path / "netlist")]) == 2
     assert capsys.readouterr().err.startswith("chrsize: ")
 
 
@@ -563,31 +564,31 @@ def test_main_fails_on_missing_sizes(tmp_path, capsys):
 def without_booster(exported, tmp_path):
     text = SIZES.read_text()
     changed = exported
-    for name in netlist.BOOSTER:
+    for name in set(circuit.lna()) - set(BOOSTED):
         table = re.search(rf"^\[device\.{re.escape(name)}\]\n(?:(?!\[).*\n?)*", text, re.MULTILINE)
         text = text[:table.start()] + text[table.end():]
         changed = edit_netlist(changed, tmp_path, netlist_line(changed, "X" + name) + "\n", "")
-    sizes = tmp_path / "lna_sizes.toml"
-    sizes.write_text(text)
-    return changed, sizes
+    sizes_path = tmp_path / "lna_sizes.toml"
+    sizes_path.write_text(text)
+    return changed, sizes_path
 
 
 def test_boosted_topology_passes_without_booster(exported, tmp_path):
-    changed, sizes = without_booster(exported, tmp_path)
-    assert netlist.compare(changed, sizes, "boosted") == []
+    changed, sizes_path = without_booster(exported, tmp_path)
+    assert netlist.compare(changed, sizes_path, BOOSTED) == []
 
 
 def test_complementary_topology_needs_booster(exported, tmp_path):
-    changed, sizes = without_booster(exported, tmp_path)
-    differences = netlist.compare(changed, sizes)
-    assert "M8 of the connection table is not in" in " ".join(differences)
+    changed, sizes_path = without_booster(exported, tmp_path)
+    differences = netlist.compare(changed, sizes_path)
+    assert "M8 of the device table is not in" in " ".join(differences)
 
 
 def test_boosted_topology_refuses_booster(exported):
-    differences = netlist.compare(exported, SIZES, "boosted")
-    assert any(difference.startswith("M8: not in the connection table") for difference in differences)
+    differences = netlist.compare(exported, SIZES, BOOSTED)
+    assert any(difference.startswith("M8: not in the device table") for difference in differences)
 
 
-def test_unknown_topology_fails(exported):
-    with pytest.raises(KeyError):
-        netlist.compare(exported, SIZES, "nokit")
+def test_unknown_topology_fails():
+    with pytest.raises(circuit.CircuitError, match="no topology 'nokit'"):
+        circuit.lna().topology("nokit")

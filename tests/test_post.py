@@ -7,16 +7,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from chrsize import ngspice, post, sim
+from chrsize import config, ngspice, post, sim
+from chrsize.constants import BOLTZMANN, KELVIN
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 GHZ = 1e9
-BOLTZMANN = 1.380649e-23
 
 
 def corner(name):
-    corners, _ = sim.load_limits(ROOT / "signoff" / "lna.limits.toml")
+    corners, _ = config.load_limits(ROOT / "signoff" / "lna.limits.toml")
     return next(item for item in corners if item["name"] == name)
 
 
@@ -82,25 +82,25 @@ def test_garbled_response_fails(frequency, gain):
 
 @pytest.mark.parametrize("celsius", [-40.0, 27.0, 85.0])
 def test_noiseless_amplifier_reads_zero(celsius):
-    kelvin = celsius + post.KELVIN
+    kelvin = celsius + KELVIN
     assert post.noise_figure_db(4 * BOLTZMANN * kelvin * 50, kelvin, 50) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_noise_factor_by_hand():
     # at 85 C the source gives 4 k 358.15 K Rs; an excess of 1.5 times 4 k 290 K Rs makes F = 2.5
-    kelvin = 85 + post.KELVIN
+    kelvin = 85 + KELVIN
     noise = 4 * BOLTZMANN * 50 * (kelvin + 1.5 * 290)
     assert post.noise_figure_db(noise, kelvin, 50) == pytest.approx(10 * math.log10(2.5), abs=1e-9)
 
 
 def test_input_noise_far_below_the_source_fails():
-    kelvin = 27 + post.KELVIN
+    kelvin = 27 + KELVIN
     with pytest.raises(post.BenchError, match="below the source"):
         post.noise_figure_db(0.01 * 4 * BOLTZMANN * kelvin * 50, kelvin, 50)
 
 
 def test_input_noise_below_the_source_fails():
-    kelvin = 27 + post.KELVIN
+    kelvin = 27 + KELVIN
     with pytest.raises(post.BenchError, match="below the source"):
         post.noise_figure_db(0.9 * 4 * BOLTZMANN * kelvin * 50, kelvin, 50)
 

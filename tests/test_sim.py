@@ -1,7 +1,6 @@
 import csv
 import math
 import os
-import shutil
 import signal
 import statistics
 import subprocess
@@ -11,13 +10,13 @@ from pathlib import Path
 
 import pytest
 
-from chrsize import cli, ngspice, pdk, sim
+from chrsize import cli, config, ngspice, pdk, sim
 from conftest import chrsize, running_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
 CASE = ROOT / "tests" / "cases" / "noiseless_lna.spice"
-CORNERS, ROWS = sim.load_limits(LIMITS)
+CORNERS, ROWS = config.load_limits(LIMITS)
 
 
 def corner(name):
@@ -76,20 +75,22 @@ def test_deck_without_a_title_fails(text):
         sim.compose(text, corner("tt"), 1, CASE)
 
 
-@pytest.mark.parametrize("text", ["mos_xx", "tt", "mos_tt,mos_sf", "mos_tt,mos_tt"])
-def test_unknown_corner_fails(text):
-    with pytest.raises(sim.SimError):
-        sim.choose_corners(text, CORNERS)
+@pytest.mark.parametrize("text, word", [("mos_tt", "unknown corner 'mos_tt'"), ("nokit", "unknown corner 'nokit'"),
+                                        ("tt,tt", "names tt twice"), ("tt,", "unknown corner ''")])
+def test_unknown_corner_fails(text, word):
+    with pytest.raises(config.ConfigError, match=word):
+        config.named_corners(text, CORNERS)
 
 
-def test_corners_are_chosen_by_process():
-    chosen = sim.choose_corners("mos_ff, mos_tt", CORNERS)
-    assert [item["name"] for item in chosen] == ["fast_cold", "tt"]
+@pytest.mark.parametrize("text, names", [("fast_cold, tt", ["fast_cold", "tt"]), ("tt,fast_cold", ["tt", "fast_cold"]),
+                                         (None, ["tt", "slow_hot", "fast_cold"])])
+def test_corners_are_chosen_by_name_in_the_order_given(text, names):
+    assert [item["name"] for item in config.named_corners(text, CORNERS)] == names
 
 
 @pytest.mark.parametrize("key", ["res", "cap"])
 def test_unknown_passive_corner_fails(key):
-    with pytest.raises(sim.SimError, match="nokit"):
+    with pytest.raises(config.ConfigError, match="nokit"):
         sim.header(corner("slow_hot") | {key: "nokit"}, 1, CASE)
 
 
@@ -325,7 +326,7 @@ def test_same_seed_gives_the_same_result(committed_netlist, tmp_path):
     runs = {}
     for name, seed in (("first", "11"), ("second", "11"), ("other", "12")):
         out = tmp_path / name
-        assert sim.main(arguments(out, committed_netlist, "--corners", "mos_tt", "--benches", "ac", "--mc", "2",
+        assert sim.main(arguments(out, committed_netlist, "--corners", "tt", "--benches", "ac", "--mc", "2",
                                   "--seed", seed)) == 0
         runs[name] = out
     assert (runs["first"] / "table.md").read_text() == (runs["second"] / "table.md").read_text()
@@ -342,7 +343,7 @@ def test_ngspice_error_names_the_run_folder(committed_netlist, tmp_path):
     deck = (ROOT / "benches" / "ac.sp").read_text()
     assert "v(out) / v(in)" in deck
     (benches / "ac.sp").write_text(deck.replace("v(out) / v(in)", "nosuchnode(out) / v(in)"))
-    args = arguments(tmp_path / "out", committed_netlist, "--corners", "mos_tt", "--benches", "ac")
+    args = arguments(tmp_path / "out", committed_netlist, "--corners", "tt", "--benches", "ac")
     args.bench_folder = str(benches)
     with pytest.raises(ngspice.SimulationError) as caught:
         sim.main(args)
@@ -352,7 +353,7 @@ def test_ngspice_error_names_the_run_folder(committed_netlist, tmp_path):
 
 def test_s11_of_sp_and_ac_agree(committed_netlist, tmp_path):
     out = tmp_path / "out"
-    assert sim.main(arguments(out, committed_netlist, "--corners", "mos_tt", "--benches", "ac,sp")) == 0
+    assert sim.main(arguments(out, committed_netlist, "--corners", "tt", "--benches", "ac,sp")) == 0
     found = {bench: float(value) for bench, _, _, _, figure, value in values(out)[1:] if figure == "s11_edge_db"}
     assert abs(found["sp"] - found["ac"]) <= 0.2
 
@@ -388,7 +389,7 @@ def test_garbled_pending_list_fails_before_any_run(tmp_path):
 
 def test_interrupt_leaves_no_ngspice_and_the_previous_result(committed_netlist, tmp_path):
     out = tmp_path / "out"
-    assert sim.main(arguments(out, committed_netlist, "--corners", "mos_tt", "--benches", "ac")) == 0
+    assert sim.main(arguments(out, committed_netlist, "--corners", "tt", "--benches", "ac")) == 0
     previous = (out / "table.md").read_text()
     environ = dict(os.environ, PYTHONPATH=str(ROOT))
     # two of the three trnoise runs start at once where two cores are free, and the third waits for a worker

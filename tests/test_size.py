@@ -5,10 +5,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from chrsize import lut, passives, size
+from chrsize import admittance, bias, circuit, lut, network, ngspice, passives, post, size, solve, stage
+from chrsize.constants import BOLTZMANN
 
-SPEC = Path(__file__).parent.parent / "specs" / "lna_5g.toml"
-BOLTZMANN = 1.380649e-23
+ROOT = Path(__file__).parent.parent
+SPEC = ROOT / "specs" / "lna_5g.toml"
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
+SIGNAL = circuit.lna().signal_transistors()
 # 290 K, at which each excess noise factor equals its closed form without a temperature ratio
 REFERENCE_CELSIUS = 16.85
 
@@ -17,131 +20,131 @@ REFERENCE_CELSIUS = 16.85
 
 def test_booster_gain():
     # 0.04 / (0.002 + 1/120 + 0.0002) = 0.04 / 0.0105333
-    assert size.booster_gain(0.04, 0.0, 0.002, 0.0, 120, 2e-4) == pytest.approx(3.797468, rel=1e-6)
-    assert size.booster_gain(0.04, 0.0, 0.0, 0.0, 120, 0.0) == pytest.approx(0.04 * 120)
+    assert stage.booster_gain(0.04, 0.0, 0.002, 0.0, 120, 2e-4) == pytest.approx(3.797468, rel=1e-6)
+    assert stage.booster_gain(0.04, 0.0, 0.0, 0.0, 120, 0.0) == pytest.approx(0.04 * 120)
 
 
 def test_complementary_booster_gain():
     # (36 mS + 9.3 mS) / (1.7 mS + 0.9 mS + 1/180 ohm + 0.2 mS) = 45.3 mS / 8.355556 mS
-    assert size.booster_gain(0.036, 0.0093, 0.0017, 0.0009, 180, 2e-4) == pytest.approx(5.421543, rel=1e-6)
+    assert stage.booster_gain(0.036, 0.0093, 0.0017, 0.0009, 180, 2e-4) == pytest.approx(5.421543, rel=1e-6)
 
 
 def test_booster_resistance_inverts_the_gain():
-    ohms = size.booster_resistance(0.04, 0.0, 0.002, 0.0, 3.7974684, 2e-4)
+    ohms = stage.booster_resistance(0.04, 0.0, 0.002, 0.0, 3.7974684, 2e-4)
     assert ohms == pytest.approx(120.0, rel=1e-6)
-    ohms = size.booster_resistance(0.036, 0.0093, 0.0017, 0.0009, 5.421543, 2e-4)
+    ohms = stage.booster_resistance(0.036, 0.0093, 0.0017, 0.0009, 5.421543, 2e-4)
     assert ohms == pytest.approx(180.0, rel=1e-6)
 
 
 def test_booster_gain_out_of_reach_fails():
     # gm/gds of 20 cannot give a gain of 25, nor can M8's 10 mS beside its own 0.5 mS of gds lift it there
     with pytest.raises(size.SizingError, match="cannot give a booster gain"):
-        size.booster_resistance(0.04, 0.0, 0.002, 0.0, 25, 0.0)
+        stage.booster_resistance(0.04, 0.0, 0.002, 0.0, 25, 0.0)
     with pytest.raises(size.SizingError, match="cannot give a booster gain"):
-        size.booster_resistance(0.04, 0.01, 0.002, 0.0005, 25, 0.0)
+        stage.booster_resistance(0.04, 0.01, 0.002, 0.0005, 25, 0.0)
 
 
 def test_booster_voltage():
     # 1.2 V - 180 ohm * (4.3 mA - 1.7 mA) = 1.2 V - 0.468 V
-    assert size.booster_voltage(1.2, 180, 4.3e-3, 1.7e-3) == pytest.approx(0.732, abs=1e-12)
+    assert stage.booster_voltage(1.2, 180, 4.3e-3, 1.7e-3) == pytest.approx(0.732, abs=1e-12)
     # without M8 the whole of M6's current crosses R6
-    assert size.booster_voltage(1.2, 180, 4.3e-3, 0.0) == pytest.approx(0.426, abs=1e-12)
+    assert stage.booster_voltage(1.2, 180, 4.3e-3, 0.0) == pytest.approx(0.426, abs=1e-12)
 
 
 def test_input_conductance():
     # gm1 (1 + A) + gmb1 + gds1 = 4.8 mS * 4.7 + 0.55 mS + 0.26 mS = 23.37 mS, divided by
     # 1 + 0.26 mS * 625 ohm = 1.1625, plus 1 / 280 ohm
-    value = size.input_conductance(4.8e-3, 0.55e-3, 0.26e-3, 3.7, 625, 280)
+    value = stage.input_conductance(4.8e-3, 0.55e-3, 0.26e-3, 3.7, 625, 280)
     assert value == pytest.approx(0.023370 / 1.1625 + 1 / 280, rel=1e-9)
     assert value == pytest.approx(0.0236747, rel=1e-5)
 
 
 def test_input_conductance_without_gds_is_the_boosted_form():
-    assert size.input_conductance(4.8e-3, 0.55e-3, 0.0, 3.7, 625, 280) == pytest.approx(
+    assert stage.input_conductance(4.8e-3, 0.55e-3, 0.0, 3.7, 625, 280) == pytest.approx(
         4.8e-3 * (1 + 3.7) + 0.55e-3 + 1 / 280, rel=1e-12)
 
 
 def test_input_device_gain():
     # 23.37 mS * 625 ohm / 1.1625
-    assert size.input_device_gain(4.8e-3, 0.55e-3, 0.26e-3, 3.7, 625) == pytest.approx(12.564516, rel=1e-6)
+    assert stage.input_device_gain(4.8e-3, 0.55e-3, 0.26e-3, 3.7, 625) == pytest.approx(12.564516, rel=1e-6)
 
 
 def test_cancellation_load():
     # A gm2 (Rs || RB) / gm3 = 3.7 * 12 mS * 42.424 ohm / 9 mS
-    assert size.cancellation_load(0.012, 0.009, 3.7, 50, 280) == pytest.approx(209.2929, rel=1e-6)
-    assert size.cancellation_load(0.012, 0.009, 3.7, 50, 280, 2.75) == pytest.approx(575.5556, rel=1e-6)
+    assert stage.cancellation_load(0.012, 0.009, 3.7, 50, 280) == pytest.approx(209.2929, rel=1e-6)
+    assert stage.cancellation_load(0.012, 0.009, 3.7, 50, 280, 2.75) == pytest.approx(575.5556, rel=1e-6)
 
 
 def test_cancellation_ratio_inverts_the_load():
-    rx = size.cancellation_load(0.012, 0.009, 3.7, 50, 280, 2.75)
-    assert size.cancellation_ratio(0.012, 0.009, 3.7, 50, 280, rx) == pytest.approx(2.75, rel=1e-12)
+    rx = stage.cancellation_load(0.012, 0.009, 3.7, 50, 280, 2.75)
+    assert stage.cancellation_ratio(0.012, 0.009, 3.7, 50, 280, rx) == pytest.approx(2.75, rel=1e-12)
 
 
 def test_resistance_beside():
-    assert size.resistance_beside(625, 10000) == pytest.approx(666.6667, rel=1e-6)
+    assert stage.resistance_beside(625, 10000) == pytest.approx(666.6667, rel=1e-6)
     with pytest.raises(size.SizingError):
-        size.resistance_beside(10000, 625)
+        stage.resistance_beside(10000, 625)
 
 
 def test_summing_transconductance():
     # 12 mS * 3.7 + 9 mS * 12.5
-    assert size.summing_transconductance(0.012, 0.009, 3.7, 12.5) == pytest.approx(0.1569, rel=1e-9)
+    assert stage.summing_transconductance(0.012, 0.009, 3.7, 12.5) == pytest.approx(0.1569, rel=1e-9)
 
 
 def test_output_current():
     # 2.2 mA + (1.2 V - 0.68 V) / 301 ohm
-    assert size.output_current(2.2e-3, 1.2, 0.68, 301) == pytest.approx(3.927575e-3, rel=1e-6)
+    assert stage.output_current(2.2e-3, 1.2, 0.68, 301) == pytest.approx(3.927575e-3, rel=1e-6)
 
 
 def test_voltage_gain():
     # (0.03 * 312 - 1) / (1 + 0.005 * 312) = 3.265625 and 0.01 + 0.035 / 2.56 = 0.0236719
-    assert size.voltage_gain(0.1, 0.01, 0.03, 312, 0.005) == pytest.approx(13.795380, rel=1e-6)
+    assert stage.voltage_gain(0.1, 0.01, 0.03, 312, 0.005) == pytest.approx(13.795380, rel=1e-6)
 
 
 def test_voltage_gain_into_a_held_z_is_the_shunt_feedback_form():
-    assert size.voltage_gain(0.1, 0.0, 0.03, 312, 0.005) == pytest.approx(0.1 * (0.03 * 312 - 1) / 0.035, rel=1e-12)
+    assert stage.voltage_gain(0.1, 0.0, 0.03, 312, 0.005) == pytest.approx(0.1 * (0.03 * 312 - 1) / 0.035, rel=1e-12)
 
 
 def test_replica_resistance():
     # a whole two-finger unit of 2 units of 2 fingers carries half of M1's current, so RBR is 2 RB
-    assert size.replica_resistance(320, 2, 2) == pytest.approx(640)
+    assert stage.replica_resistance(320, 2, 2) == pytest.approx(640)
     # one finger of 3 units of 2 fingers
-    assert size.replica_resistance(280, 3, 1) == pytest.approx(1680)
+    assert stage.replica_resistance(280, 3, 1) == pytest.approx(1680)
 
 
 def test_replica_current():
     # 0.472 mA in 2 units of 2 fingers, and a replica of 2 fingers
-    assert size.replica_current(0.472e-3, 2, 2) == pytest.approx(0.236e-3)
-    assert size.replica_current(0.472e-3, 2, 1) == pytest.approx(0.118e-3)
+    assert stage.replica_current(0.472e-3, 2, 2) == pytest.approx(0.236e-3)
+    assert stage.replica_current(0.472e-3, 2, 1) == pytest.approx(0.118e-3)
 
 
 def test_summing_node_noise_carries_the_factor_four():
-    assert size.summing_node_excess_noise(1.0, 0.02, 0.06, 50) == pytest.approx(4 * 0.02 / (0.06**2 * 50))
+    assert stage.summing_node_excess_noise(1.0, 0.02, 0.06, 50) == pytest.approx(4 * 0.02 / (0.06**2 * 50))
 
 
 def test_booster_excess_noise():
     # 4 * 1.0 * 40 mS * (12 mS * 95 ohm)^2 / ((0.1 S)^2 * 50 ohm)
-    assert size.booster_excess_noise(1.0, 0.04, 0.012, 95, 0.1, 50) == pytest.approx(0.415872, rel=1e-9)
+    assert stage.booster_excess_noise(1.0, 0.04, 0.012, 95, 0.1, 50) == pytest.approx(0.415872, rel=1e-9)
 
 
 def test_drain_load_excess_noise():
     # 4 * (9 mS * 600 ohm)^2 / (660 ohm * (0.1 S)^2 * 50 ohm)
-    assert size.drain_load_excess_noise(660, 0.009, 600, 0.1, 50) == pytest.approx(0.353455, rel=1e-5)
+    assert stage.drain_load_excess_noise(660, 0.009, 600, 0.1, 50) == pytest.approx(0.353455, rel=1e-5)
 
 
 def test_shunt_excess_noise():
-    assert size.shunt_excess_noise(50, 280) == pytest.approx(50 / 280)
+    assert stage.shunt_excess_noise(50, 280) == pytest.approx(50 / 280)
 
 
 def test_capacitance_budget_of_the_plan():
-    assert size.capacitance_budget(0.020, 5.8e9, 50, -10) * 1e15 == pytest.approx(366, abs=1)
-    widest = max(size.capacitance_budget(g / 1e4, 5.8e9, 50, -10) for g in range(150, 350))
+    assert stage.capacitance_budget(0.020, 5.8e9, 50, -10) * 1e15 == pytest.approx(366, abs=1)
+    widest = max(stage.capacitance_budget(g / 1e4, 5.8e9, 50, -10) for g in range(150, 350))
     assert widest * 1e15 == pytest.approx(385, abs=1)
-    assert size.capacitance_budget(0.005, 5.8e9, 50, -10) == 0.0
+    assert stage.capacitance_budget(0.005, 5.8e9, 50, -10) == 0.0
 
 
 def test_capacitance_matrix_holds_charge():
-    matrix = size.capacitance_matrix(20e-15, 5e-15, 3e-15, 8e-15, 9e-15)
+    matrix = stage.capacitance_matrix(20e-15, 5e-15, 3e-15, 8e-15, 9e-15)
     assert np.allclose(matrix.sum(axis=0), 0.0, atol=1e-28)
     assert np.allclose(matrix.sum(axis=1), 0.0, atol=1e-28)
     # rows and columns d, g, s, b
@@ -153,38 +156,38 @@ def test_capacitance_matrix_holds_charge():
 
 @pytest.mark.parametrize("value, inside", [(0.0199, False), (0.0201, True), (0.0299, True), (0.0301, False)])
 def test_window_ends(value, inside):
-    misses = size.window_misses({"tt": value}, (0.020, 0.030))
+    misses = stage.window_misses({"tt": value}, (0.020, 0.030))
     assert (misses == {}) == inside
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_headroom_in_both_orders(order):
     rows = [{"device": "M2", "slack": -0.02}, {"device": "MB7", "slack": 0.05}][::order]
-    assert size.worst_headroom(rows)["device"] == "M2"
+    assert bias.worst_headroom(rows)["device"] == "M2"
 
 
 def test_worst_headroom_of_nothing_fails():
     with pytest.raises(size.SizingError):
-        size.worst_headroom([])
+        bias.worst_headroom([])
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_every_headroom_miss_is_named(order):
     rows = {"M2": {"vds": 0.28, "vdsat": 0.21}, "MB7": {"vds": 0.35, "vdsat": 0.14}}
     points = {"slow_hot": {"devices": dict(list(rows.items())[::order])}}
-    misses = size.headroom_misses(points, 0.1)
+    misses = bias.headroom_misses(points, 0.1)
     assert misses == ["M2 at slow_hot: VDS 0.280 V below 0.310 V"]
     # a device 1 mV past the limit is a miss, 1 mV inside is not
     points["slow_hot"]["devices"]["MB7"]["vds"] = 0.239
-    assert len(size.headroom_misses(points, 0.1)) == 2
+    assert len(bias.headroom_misses(points, 0.1)) == 2
     points["slow_hot"]["devices"]["MB7"]["vds"] = 0.241
-    assert len(size.headroom_misses(points, 0.1)) == 1
+    assert len(bias.headroom_misses(points, 0.1)) == 1
 
 
 @pytest.mark.parametrize("celsius", [-40, 27, 85])
 def test_noiseless_amplifier_reads_zero(celsius):
     kelvin = celsius + 273.15
-    assert size.noise_figure_db(4 * BOLTZMANN * kelvin * 50, kelvin, 50) == pytest.approx(0.0, abs=1e-9)
+    assert post.noise_figure_db(4 * BOLTZMANN * kelvin * 50, kelvin, 50) == pytest.approx(0.0, abs=1e-9)
 
 
 # a synthetic operating point: coupling capacitors and bypasses as shorts, no device capacitance,
@@ -200,22 +203,23 @@ def device(gm, gmb=0.0, gds=0.0, gamma=1.0):
 def synthetic(ratio=1.0, gds1=0.3e-3):
     rs, rb, gate = 50.0, 300.0, 10e3
     gm6, gds6, gm8, gds8, r6 = 0.04, 0.002, 0.01, 0.001, 150.0
-    gain = size.booster_gain(gm6, gm8, gds6, gds8, r6, 2 / gate)
+    gain = stage.booster_gain(gm6, gm8, gds6, gds8, r6, 2 / gate)
     gm2, gm3 = 0.013, 0.009
     # RG6 and RG8 on the input
-    shunt = size.parallel(rb, gate, gate)
-    rx = size.cancellation_load(gm2, gm3, gain, rs, shunt, ratio)
+    shunt = stage.parallel(rb, gate, gate)
+    rx = stage.cancellation_load(gm2, gm3, gain, rs, shunt, ratio)
     gmb1 = 0.5e-3
     # M1 matched to the source
     gm1 = ((1 / rs - 1 / shunt) * (1 + gds1 * rx) - gds1 - gmb1) / (1 + gain)
     spec = {"conditions": {"source": rs, "load": 0.0, "frequency": 1e6, "band": [1e6, 2e6]},
             "sizing": {"reserve": 30e-15}}
-    resistors = {"RB": rb, "R6": r6, "R1": size.resistance_beside(rx, gate), "Rf": 310.0, "RL4": 300.0,
+    resistors = {"RB": rb, "R6": r6, "R1": stage.resistance_beside(rx, gate), "Rf": 310.0, "RL4": 300.0,
                  "RB3": 1e3, "RFP": 5e3}
-    resistors.update({name: gate for name in size.GATE_LINES})
-    point = {"temp": REFERENCE_CELSIUS, "idd": 0.0, "resistors": resistors,
-             "capacitors": {name: 1.0 for name in list(size.COUPLING) + list(size.BYPASS.values())},
-             "lines": {line: 1e-3 for line in size.BYPASS},
+    lna = circuit.lna()
+    resistors.update({name: gate for name in lna.gate_lines()})
+    point = {"temp": REFERENCE_CELSIUS, "idd": 0.0, "resistors": resistors, "circuit": lna,
+             "capacitors": {name: 1.0 for name in list(lna.coupling()) + list(lna.bypass().values())},
+             "lines": {line: 1e-3 for line in lna.bypass()},
              "devices": {"M6": device(gm6, gds=gds6), "M8": device(gm8, gds=gds8), "M1": device(gm1, gmb1, gds1),
                          "M2": device(gm2, gds=1e-3),
                          "M3": device(gm3, 0.9e-3, 0.4e-3), "M4": device(0.03, gds=1.5e-3),
@@ -225,10 +229,10 @@ def synthetic(ratio=1.0, gds1=0.3e-3):
 
 def closed_form(point):
     d = point["devices"]
-    gain = size.boost(point)
-    rx = size.drain_resistance(point)
-    x_gain = size.input_device_gain(d["M1"]["gm"], d["M1"]["gmb"], d["M1"]["gds"], gain, rx)
-    gmz = size.summing_transconductance(d["M2"]["gm"], d["M3"]["gm"], gain, x_gain)
+    gain = stage.boost(point)
+    rx = stage.drain_resistance(point)
+    x_gain = stage.input_device_gain(d["M1"]["gm"], d["M1"]["gmb"], d["M1"]["gds"], gain, rx)
+    gmz = stage.summing_transconductance(d["M2"]["gm"], d["M3"]["gm"], gain, x_gain)
     follower = d["M3"]["gm"] + d["M3"]["gmb"] + d["M3"]["gds"] + d["M2"]["gds"]
     load = 1 / point["resistors"]["RL4"] + d["M4"]["gds"] + d["M7"]["gds"]
     return gmz, follower, load
@@ -237,15 +241,15 @@ def closed_form(point):
 def test_network_gain_matches_the_closed_form():
     point, spec = synthetic()
     gmz, follower, load = closed_form(point)
-    expected = size.voltage_gain(gmz, follower, 0.03, 310.0, load)
-    assert size.gain_db(point, spec, 1e6) == pytest.approx(20 * math.log10(expected), abs=1e-5)
+    expected = stage.voltage_gain(gmz, follower, 0.03, 310.0, load)
+    assert network.gain_db(point, spec, 1e6) == pytest.approx(20 * math.log10(expected), abs=1e-5)
 
 
 def test_network_input_admittance_is_the_match():
     point, spec = synthetic()
-    assert size.conductance(point) == pytest.approx(1 / 50, rel=1e-9)
-    assert size.input_admittance(point, spec, 1e6).real == pytest.approx(1 / 50, rel=1e-6)
-    assert size.s11_db(point, spec, 1e6) < -80
+    assert stage.conductance(point) == pytest.approx(1 / 50, rel=1e-9)
+    assert network.input_admittance(point, spec, 1e6).real == pytest.approx(1 / 50, rel=1e-6)
+    assert network.s11_db(point, spec, 1e6) < -80
 
 
 def test_output_load_capacitance_enters_the_gain():
@@ -256,12 +260,12 @@ def test_output_load_capacitance_enters_the_gain():
     point["capacitors"] = {name: 1e-3 for name in point["capacitors"]}
     frequency = 5e9
     s = 2j * math.pi * frequency
-    point["devices"]["M7"]["capacitance"] = size.capacitance_matrix(0.0, 0.0, 0.0, 200e-15, 0.0)
-    point["devices"]["M4"]["capacitance"] = size.capacitance_matrix(0.0, 30e-15, 0.0, 0.0, 0.0)
+    point["devices"]["M7"]["capacitance"] = stage.capacitance_matrix(0.0, 0.0, 0.0, 200e-15, 0.0)
+    point["devices"]["M4"]["capacitance"] = stage.capacitance_matrix(0.0, 30e-15, 0.0, 0.0, 0.0)
     gmz, follower, load = closed_form(point)
     feedback = 1 / (1 / 310.0 + s * 30e-15)
-    expected = abs(size.voltage_gain(gmz, follower, 0.03, feedback, load + s * 200e-15))
-    assert size.gain_db(point, spec, frequency) == pytest.approx(20 * math.log10(expected), abs=1e-4)
+    expected = abs(stage.voltage_gain(gmz, follower, 0.03, feedback, load + s * 200e-15))
+    assert network.gain_db(point, spec, frequency) == pytest.approx(20 * math.log10(expected), abs=1e-4)
 
 
 def test_loss_grows_with_the_square_of_frequency():
@@ -270,38 +274,38 @@ def test_loss_grows_with_the_square_of_frequency():
     loss[2:, 2:] = [[1e-22, -1e-22], [-1e-22, 1e-22]]
     point["devices"]["M1"]["loss"] = loss
     for frequency in (1e6, 2e6):
-        extra = size.input_admittance(point, spec, frequency).real - 1 / 50
+        extra = network.input_admittance(point, spec, frequency).real - 1 / 50
         assert extra == pytest.approx(1e-22 * frequency**2, rel=1e-4)
 
 
 def test_input_device_noise_cancels():
     point, spec = synthetic()
-    _, excess = size.noise(point, spec, 1e6)
+    _, excess = network.noise(point, spec, 1e6)
     assert excess["M1"] < 1e-9
     point, spec = synthetic(ratio=0.5)
-    _, excess = size.noise(point, spec, 1e6)
+    _, excess = network.noise(point, spec, 1e6)
     assert excess["M1"] > 0.01
 
 
 def test_noise_shares_match_the_relations():
     point, spec = synthetic()
-    _, excess = size.noise(point, spec, 1e6)
+    _, excess = network.noise(point, spec, 1e6)
     gmz, _, _ = closed_form(point)
     d = point["devices"]
-    assert excess["M2"] == pytest.approx(size.summing_node_excess_noise(1.0, 0.013, gmz, 50), rel=1e-6)
-    assert excess["M3"] == pytest.approx(size.summing_node_excess_noise(1.0, 0.009, gmz, 50), rel=1e-6)
-    r6_load = 1 / (1 / 150 + d["M6"]["gds"] + d["M8"]["gds"] + size.gate_load(point))
-    assert excess["M6"] == pytest.approx(size.booster_excess_noise(1.0, 0.04, 0.013, r6_load, gmz, 50), rel=1e-6)
-    assert excess["M8"] == pytest.approx(size.booster_excess_noise(1.0, 0.01, 0.013, r6_load, gmz, 50), rel=1e-6)
+    assert excess["M2"] == pytest.approx(stage.summing_node_excess_noise(1.0, 0.013, gmz, 50), rel=1e-6)
+    assert excess["M3"] == pytest.approx(stage.summing_node_excess_noise(1.0, 0.009, gmz, 50), rel=1e-6)
+    r6_load = 1 / (1 / 150 + d["M6"]["gds"] + d["M8"]["gds"] + stage.gate_load(point))
+    assert excess["M6"] == pytest.approx(stage.booster_excess_noise(1.0, 0.04, 0.013, r6_load, gmz, 50), rel=1e-6)
+    assert excess["M8"] == pytest.approx(stage.booster_excess_noise(1.0, 0.01, 0.013, r6_load, gmz, 50), rel=1e-6)
     # RG6 and RG8 reach the input through C6 and C8 as RB does
     for name, ohms in (("RB", 300), ("RG6", 10e3), ("RG8", 10e3)):
-        assert excess[name] == pytest.approx(size.shunt_excess_noise(50, ohms), rel=1e-6), name
+        assert excess[name] == pytest.approx(stage.shunt_excess_noise(50, ohms), rel=1e-6), name
 
 
 def test_booster_noise_is_not_cancelled():
     # at the cancelling R1, M1's share vanishes but each booster device keeps its own
     point, spec = synthetic()
-    _, excess = size.noise(point, spec, 1e6)
+    _, excess = network.noise(point, spec, 1e6)
     assert excess["M1"] < 1e-9
     assert excess["M6"] > 0.1
     assert excess["M8"] > 0.02
@@ -311,20 +315,20 @@ def test_gate_noise_enters_beside_the_drain_noise():
     # a gate noise current at g8 reaches the input through C8 like a current at the input, so its
     # share is density Rs / 4kT beside the source, taken at the reference temperature
     point, spec = synthetic()
-    _, before = size.noise(point, spec, 1e6)
+    _, before = network.noise(point, spec, 1e6)
     density = 1e-23
     point["devices"]["M8"]["gate_noise"] = density
-    _, after = size.noise(point, spec, 1e6)
+    _, after = network.noise(point, spec, 1e6)
     kelvin = REFERENCE_CELSIUS + 273.15
     assert after["M8"] - before["M8"] == pytest.approx(density * 50 / (4 * BOLTZMANN * kelvin), rel=1e-6)
 
 
 def test_drain_load_noise_with_a_stiff_input_device():
     point, spec = synthetic(gds1=0.0)
-    _, excess = size.noise(point, spec, 1e6)
+    _, excess = network.noise(point, spec, 1e6)
     gmz, _, _ = closed_form(point)
-    rx = size.drain_resistance(point)
-    expected = size.drain_load_excess_noise(point["resistors"]["R1"], 0.009, rx, gmz, 50)
+    rx = stage.drain_resistance(point)
+    expected = stage.drain_load_excess_noise(point["resistors"]["R1"], 0.009, rx, gmz, 50)
     assert excess["R1"] == pytest.approx(expected, rel=1e-6)
 
 
@@ -332,18 +336,18 @@ def test_s11_that_fails_only_at_the_band_edge_is_caught():
     # at match a capacitance between the budgets of 5.79 and 5.8 GHz fails only at the edge
     point, spec = synthetic()
     spec["conditions"]["band"] = [2e9, 5.8e9]
-    edge = [size.capacitance_budget(0.02, f, 50, -10) for f in (5.79e9, 5.8e9)]
-    point["devices"]["M1"]["capacitance"] = size.capacitance_matrix(0.0, 0.0, 0.0, 0.0, sum(edge) / 2)
-    assert size.s11_db(point, spec, 5.79e9) < -10
-    assert size.s11_db(point, spec, 5.8e9) > -10
-    assert size.predict(point, spec)["s11_db"] > -10
+    edge = [stage.capacitance_budget(0.02, f, 50, -10) for f in (5.79e9, 5.8e9)]
+    point["devices"]["M1"]["capacitance"] = stage.capacitance_matrix(0.0, 0.0, 0.0, 0.0, sum(edge) / 2)
+    assert network.s11_db(point, spec, 5.79e9) < -10
+    assert network.s11_db(point, spec, 5.8e9) > -10
+    assert network.predict(point, spec)["s11_db"] > -10
 
 
 def test_band_conductance_is_the_closed_form_with_shorted_couplings():
     point, spec = synthetic()
-    assert size.band_conductance(point, spec) == pytest.approx(size.conductance(point), rel=1e-6)
-    scale = size.scale_for_band_conductance(point, spec, 0.023)
-    assert size.band_conductance(point, spec, scale) == pytest.approx(0.023, rel=1e-6)
+    assert network.band_conductance(point, spec) == pytest.approx(stage.conductance(point), rel=1e-6)
+    scale = network.scale_for_band_conductance(point, spec, 0.023)
+    assert network.band_conductance(point, spec, scale) == pytest.approx(0.023, rel=1e-6)
 
 
 def test_booster_gate_divider_lowers_the_band_conductance():
@@ -353,39 +357,11 @@ def test_booster_gate_divider_lowers_the_band_conductance():
     spec["conditions"]["band"] = [1e9, 2e9]
     for name, coupling in (("M6", "C6"), ("M8", "C8")):
         point["capacitors"][coupling] = 2e-12
-        point["devices"][name]["capacitance"] = size.capacitance_matrix(1e-12, 0.0, 0.0, 0.0, 0.0)
-    assert size.band_conductance(point, spec) < 0.9 * size.conductance(point)
+        point["devices"][name]["capacitance"] = stage.capacitance_matrix(1e-12, 0.0, 0.0, 0.0, 0.0)
+    assert network.band_conductance(point, spec) < 0.9 * stage.conductance(point)
 
 
 # the body axis past the tables' last VSB
-
-def toy_table():
-    vgs = lut.grid(lut.VGS_STEP)
-    vds = lut.grid(lut.VDS_STEP)
-    vsb = np.array(lut.VSB)
-    shape = (1, vsb.size, vgs.size, vds.size)
-    # ID/W falls with the square of VSB, so a straight extension is told apart from a fit
-    density = 100 * vgs[None, None, :, None] + 0 * vds[None, None, None, :] - 40 * vsb[None, :, None, None] ** 2
-    arrays = {key: np.ones(shape) for key in lut.QUANTITIES}
-    arrays["id_w"] = np.broadcast_to(density, shape).copy()
-    arrays.update(l=np.array([0.13]), vsb=vsb, vgs=vgs, vds=vds, dev=np.array("sg13_lv_nmos"),
-                  corner=np.array("mos_tt"), temp=np.array(27.0), rf=np.array(True), pre_layout=np.array(1),
-                  finger_width=np.array(2.6), ng=np.array(2), capacitances=np.array("operating point"), ngspice_version=np.array("toy"), kit=np.array("toy"))
-    return lut.Table(arrays, "toy")
-
-
-def test_body_axis_goes_on_straight_from_its_last_two_points():
-    table = toy_table()
-    # 100 * 0.6 - 40 * 0.45^2 = 51.9 at 0.45 V, and the slope from 0.3 to 0.45 V is -30 A/m per volt
-    assert size.body_lookup(table, "id_w", 0.6, 0.5, 0.13, 0.3) == pytest.approx(60 - 40 * 0.09)
-    assert size.body_lookup(table, "id_w", 0.6, 0.5, 0.13, 0.55) == pytest.approx(51.9 - 30 * 0.1)
-    assert size.body_vgs(table, 48.9, 0.5, 0.13, 0.55) == pytest.approx(0.6, abs=1e-6)
-
-
-def test_body_axis_refuses_a_density_off_the_table():
-    with pytest.raises(lut.LutError):
-        size.body_vgs(toy_table(), 1e6, 0.5, 0.13, 0.55)
-
 
 # passives
 
@@ -414,8 +390,46 @@ def test_unknown_passive_corner():
 
 def test_spec_loads():
     spec = size.load_spec(SPEC)
-    assert spec["limits"]["nf_db"] == 4.5
+    assert spec["limits"]["nf_db"]["max"] == 4.5
     assert spec["block"]["topology"] == "gm_boosted"
+
+
+def test_spec_takes_its_corners_and_limits_from_the_locked_file(tmp_path):
+    spec = size.load_spec(SPEC, LIMITS)
+    assert list(spec["corners"]) == ["tt", "slow_hot", "fast_cold"]
+    assert spec["corners"]["slow_hot"] == {"name": "slow_hot", "mos": "mos_ss", "res": "wcs", "cap": "wcs",
+                                           "vdd": 1.14, "temp": 85}
+    assert spec["typical"] == "tt"
+    assert {key: row["name"] for key, row in spec["limits"].items()} == {
+        "gain_db": "gain", "nf_db": "nf", "s11_db": "s11", "f3db_ghz": "f3db", "idd_ma": "idd"}
+    # a limit of the locked file moves the sizing's limit with it
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text().replace("max = 4.5\n", "max = 4.4\n", 1))
+    assert size.load_spec(SPEC, limits)["limits"]["nf_db"]["max"] == 4.4
+
+
+@pytest.mark.parametrize("section", ["[limits]\ngain_db = 15.0\n", "[corners.tt]\nmos = \"mos_tt\"\n"])
+def test_spec_that_names_a_limit_or_corner_fails(tmp_path, section):
+    path = tmp_path / "spec.toml"
+    path.write_text(SPEC.read_text() + "\n" + section)
+    with pytest.raises(size.SizingError, match="only the locked limits file"):
+        size.load_spec(path, LIMITS)
+
+
+@pytest.mark.parametrize("old, new, word", [("source = 50.0", "source = 75.0", "rsource"),
+                                             ("load = 200e-15", "load = 300e-15", "cload")])
+def test_spec_conditions_differing_from_the_locked_file_fail(tmp_path, old, new, word):
+    path = tmp_path / "spec.toml"
+    path.write_text(SPEC.read_text().replace(old, new))
+    with pytest.raises(size.SizingError, match=word):
+        size.load_spec(path, LIMITS)
+
+
+def test_locked_file_without_a_sized_row_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text().replace('figure = "ac.f3db_ghz"', 'figure = "ac.edge_ghz"'))
+    with pytest.raises(size.SizingError, match="0 rows of f3db_ghz"):
+        size.load_spec(SPEC, limits)
 
 
 def test_table_lengths_hold_every_length_of_the_spec():
@@ -468,11 +482,9 @@ def test_spec_missing_key(tmp_path, section, key):
         size.load_spec(path)
 
 
-def test_spec_missing_corner(tmp_path):
-    path = tmp_path / "spec.toml"
-    path.write_text(SPEC.read_text().replace("[corners.fast_cold]", "[corners.other]"))
-    with pytest.raises(size.SizingError, match="fast_cold"):
-        size.load_spec(path)
+def test_missing_locked_file(tmp_path):
+    with pytest.raises(size.SizingError, match="limits file not found"):
+        size.load_spec(SPEC, tmp_path / "none.toml")
 
 
 def test_spec_of_another_topology(tmp_path):
@@ -516,15 +528,15 @@ def test_conductance_target_within_the_window(tmp_path, target, inside):
 
 
 def test_a_loop_that_does_not_settle_fails():
-    assert size.settle(lambda value: 0.5 * value + 1, 0.0, "halving") == pytest.approx(2.0)
-    with pytest.raises(size.SizingError, match="did not settle"):
-        size.settle(lambda value: -value + 1, 0.0, "swinging")
+    assert solve.settle(lambda value: 0.5 * value + 1, 0.0, "halving") == pytest.approx(2.0)
+    with pytest.raises(solve.SolveError, match="did not settle"):
+        solve.settle(lambda value: -value + 1, 0.0, "swinging")
 
 
 def test_a_search_without_a_solution_fails():
-    assert size.bisect(lambda value: value - 0.3, 0.0, 1.0, "root") == pytest.approx(0.3)
-    with pytest.raises(size.SizingError, match="no solution"):
-        size.bisect(lambda value: value + 1.0, 0.0, 1.0, "no root")
+    assert solve.bisect(lambda value: value - 0.3, 0.0, 1.0, "root") == pytest.approx(0.3)
+    with pytest.raises(solve.SolveError, match="no solution"):
+        solve.bisect(lambda value: value + 1.0, 0.0, 1.0, "no root")
 
 
 # the noise run's breakdown
@@ -532,9 +544,9 @@ def test_a_search_without_a_solution_fails():
 def noise_raw(path, frequency=5.2e9, leave_out=None):
     names = ["frequency", "inoise_spectrum", "onoise_spectrum"]
     values = [frequency, 1e-9, 1e-11]
-    for name in size.SIGNAL_DEVICES:
-        kind = "pmos" if name in ("M7", "M8") else "nmos"
-        for sensed in size.NOISE_TERMINALS:
+    for name in SIGNAL:
+        kind = circuit.lna()[name].kind
+        for sensed in admittance.NOISE_TERMINALS:
             label = f"onoise_n.x{name}_n{sensed}.nsg13_lv_{kind}".lower()
             if label != leave_out:
                 names.append(label)
@@ -548,32 +560,32 @@ def noise_raw(path, frequency=5.2e9, leave_out=None):
 
 
 def toy_design():
-    return {"devices": {name: {"kind": "pmos" if name in ("M7", "M8") else "nmos"} for name in size.SIGNAL_DEVICES}}
+    return {"devices": {name: {"kind": circuit.lna()[name].kind} for name in SIGNAL}}
 
 
 def test_noise_currents_are_the_squares_of_the_breakdown(tmp_path):
-    found = size.noise_currents(noise_raw(tmp_path / "noise.raw"), toy_design(), 5.2e9)
+    found = admittance.noise_currents(noise_raw(tmp_path / "noise.raw"), toy_design(), 5.2e9, SIGNAL)
     assert found[("M8", "d")] == pytest.approx(4e-22)
     assert found[("M8", "g")] == pytest.approx(1e-24)
-    assert len(found) == 2 * len(size.SIGNAL_DEVICES)
+    assert len(found) == 2 * len(SIGNAL)
 
 
 def test_noise_run_without_a_device_fails(tmp_path):
     path = noise_raw(tmp_path / "noise.raw", leave_out="onoise_n.xm8_ng.nsg13_lv_pmos")
     with pytest.raises(size.SizingError, match="xm8_ng"):
-        size.noise_currents(path, toy_design(), 5.2e9)
+        admittance.noise_currents(path, toy_design(), 5.2e9, SIGNAL)
 
 
 def test_noise_run_at_another_frequency_fails(tmp_path):
     path = noise_raw(tmp_path / "noise.raw", frequency=5.1e9)
     with pytest.raises(size.SizingError, match="5.2 GHz"):
-        size.noise_currents(path, toy_design(), 5.2e9)
+        admittance.noise_currents(path, toy_design(), 5.2e9, SIGNAL)
 
 
 def test_garbled_noise_run_fails(tmp_path):
     path = noise_raw(tmp_path / "noise.raw")
     path.write_text(path.read_text().replace("No. Points: 1", "No. Points: x"))
-    with pytest.raises(size.ngspice.SimulationError):
-        size.noise_currents(path, toy_design(), 5.2e9)
-    with pytest.raises(size.ngspice.SimulationError):
-        size.noise_currents(tmp_path / "none.raw", toy_design(), 5.2e9)
+    with pytest.raises(ngspice.SimulationError):
+        admittance.noise_currents(path, toy_design(), 5.2e9, SIGNAL)
+    with pytest.raises(ngspice.SimulationError):
+        admittance.noise_currents(tmp_path / "none.raw", toy_design(), 5.2e9, SIGNAL)

@@ -6,8 +6,7 @@ import numpy as np
 import pytest
 from conftest import chrsize
 
-from chrsize import netlist, ngspice, size
-from chrsize.netlist import read_sizes
+from chrsize import admittance, bias, circuit, ngspice, size, sizes, stage
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "lna_5g.toml"
@@ -17,10 +16,10 @@ VOLTAGE_BAND = 0.01
 CURRENT_BAND = 0.02
 # the spec's branch currents against the operating point of the sized design at tt
 TARGET_BAND = 0.005
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ"),
-    "slow_hot": ("mos_ss", "res_wcs", "cap_wcs"),
-}
+# the corners of the locked file at which the operating point is held to ngspice's
+CORNERS = ("tt", "slow_hot")
+SIGNOFF_CORNERS = list(size.load_spec(SPEC)["corners"])
+SIGNAL = circuit.lna().signal_transistors()
 NODES = ("in", "x", "gb", "z", "out", "vb1", "vb2", "vb3", "vb6", "vb8", "vbp")
 
 
@@ -55,31 +54,33 @@ def test_sizing_reproduces_the_committed_sizes(sized):
 
 def test_sizing_writes_every_device_of_the_schematic(sized):
     _, _, out = sized
-    assert set(read_sizes(out)) == set(netlist.CONNECTIONS)
+    assert list(sizes.read(out)) == list(circuit.lna())
 
 
 def test_sized_design_carries_the_spec_currents(sized, tables):
     _, _, out = sized
     spec = size.load_spec(SPEC)
-    point = size.operating_point({"devices": read_sizes(out)}, spec, size.Tables(spec, tables), "tt")
+    point = bias.operating_point({"devices": sizes.read(out)}, spec, size.Tables(spec, tables), "tt")
     for key, name in (("I6", "M6"), ("I8", "M8"), ("I1", "M1"), ("I2", "M2"), ("I7", "M7")):
         assert point["currents"][key] == pytest.approx(spec["sizing"][name]["current"], rel=TARGET_BAND), key
     assert point["nodes"]["z"] == pytest.approx(spec["sizing"]["M2"]["vds"], abs=2e-3)
-    gb = size.booster_voltage(spec["corners"]["tt"]["vdd"], point["resistors"]["R6"], point["currents"]["I6"],
+    gb = stage.booster_voltage(spec["corners"]["tt"]["vdd"], point["resistors"]["R6"], point["currents"]["I6"],
                               point["currents"]["I8"])
     assert point["nodes"]["gb"] == pytest.approx(gb, abs=1e-6)
-    assert size.conductance(point) == pytest.approx(spec["sizing"]["conductance"], rel=0.01)
-    assert size.boost(point) == pytest.approx(spec["sizing"]["M6"]["gain"], rel=0.01)
-    assert size.cancellation(point, spec) == pytest.approx(spec["sizing"]["R1"]["cancellation"], rel=0.02)
+    assert stage.conductance(point) == pytest.approx(spec["sizing"]["conductance"], rel=0.01)
+    assert stage.boost(point) == pytest.approx(spec["sizing"]["M6"]["gain"], rel=0.01)
+    assert stage.cancellation(point, spec) == pytest.approx(spec["sizing"]["R1"]["cancellation"], rel=0.02)
 
 
 def test_headroom_printed_for_every_device_and_corner(sized):
     _, printed, _ = sized
     table = printed.split("headroom: VDS against VDsat")[1]
-    for name in ("M6", "M8", "M1", "M2", "M3", "M4", "M7", "MB5", "MB6", "MB7", "MB8", "MB9", "MB10", "MB11", "MB12",
-                 "MB13", "MB14", "MB15"):
+    lna = circuit.lna()
+    judged = [name for name in lna if lna[name].transistor and lna[name].role != "startup"]
+    assert len(judged) == 22
+    for name in judged:
         assert f"\n{name} " in table
-    for corner in size.SIGNOFF_CORNERS:
+    for corner in SIGNOFF_CORNERS:
         assert f"least headroom at {corner}:" in printed
 
 
@@ -95,15 +96,14 @@ def test_a_headroom_miss_fails_the_sizing(tables, tmp_path):
 
 
 def op_deck(corner):
-    mos, res, cap = CORNERS[corner]
     settings = size.load_spec(SPEC)["corners"][corner]
     probes = " ".join("v(in)" if node == "in" else "v(out)" if node == "out" else f"v(xdut.{node})"
                       for node in NODES)
     return "\n".join([
         "sizing operating point against ngspice",
-        f".lib cornerMOSlv.lib {mos}",
-        f".lib cornerRES.lib {res}",
-        f".lib cornerCAP.lib {cap}",
+        f".lib cornerMOSlv.lib {settings['mos']}",
+        f".lib cornerRES.lib res_{settings['res']}",
+        f".lib cornerCAP.lib cap_{settings['cap']}",
         f".temp {settings['temp']}",
         ".include lna.spice",
         "xdut in out vdd 0 lna",
@@ -120,15 +120,15 @@ def op_deck(corner):
     ]) + "\n"
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", CORNERS)
 def test_operating_point_against_ngspice(tables, committed_netlist, tmp_path, corner):
     folder = tmp_path / "op"
     folder.mkdir()
     shutil.copy(committed_netlist, folder / "lna.spice")
     found = ngspice.figures(ngspice.run(folder, op_deck(corner)))
     spec = size.load_spec(SPEC)
-    design = {"devices": read_sizes(SIZES)}
-    point = size.operating_point(design, spec, size.Tables(spec, tables), corner)
+    design = {"devices": sizes.read(SIZES)}
+    point = bias.operating_point(design, spec, size.Tables(spec, tables), corner)
     for node in NODES:
         printed = "v(in)" if node == "in" else "v(out)" if node == "out" else f"v(xdut.{node})"
         assert found[printed] == pytest.approx(point["nodes"][node], abs=VOLTAGE_BAND), node
@@ -139,15 +139,15 @@ def test_operating_point_against_ngspice(tables, committed_netlist, tmp_path, co
 def measured_tt(tables):
     # one ac and noise run of every signal device at its tt bias, which both tests below read
     spec = size.load_spec(SPEC)
-    design = {"devices": read_sizes(SIZES)}
-    point = size.operating_point(design, spec, size.Tables(spec, tables), "tt")
-    return point, size.measured_admittances(point, design, spec)
+    design = {"devices": sizes.read(SIZES)}
+    point = bias.operating_point(design, spec, size.Tables(spec, tables), "tt")
+    return point, admittance.measured_admittances(point, design, spec)
 
 
 def test_ac_run_matches_the_rf_tables_and_adds_the_transcapacitance(measured_tt):
     # the RF tables' capacitances come from an ac run too, but as a reciprocal set without Cdg
     point, measured = measured_tt
-    for name in size.SIGNAL_DEVICES:
+    for name in SIGNAL:
         charge = measured[name]["capacitance"]
         table = point["devices"][name]["capacitance"]
         # rows and columns d, g, s, b; a terminal's own charge is positive and the charge is conserved
@@ -164,7 +164,7 @@ def test_noise_run_holds_the_tables_channel_noise_and_a_small_gate_noise(measure
     # the held drain carries channel, induced gate, gate and bulk resistance noise, measured here at 1.02
     # to 1.05 times the tables' 4kT (gamma gm + Rg gm^2) at tt, and the held gate about 0.5 percent of that
     point, measured = measured_tt
-    for name in size.SIGNAL_DEVICES:
+    for name in SIGNAL:
         table = point["devices"][name]["drain_noise"]
         assert 1.0 < measured[name]["drain_noise"] / table < 1.1, name
         assert 0 < measured[name]["gate_noise"] < 0.02 * measured[name]["drain_noise"], name
@@ -229,7 +229,7 @@ def test_window_is_judged_at_the_top_of_the_band(sized, tables, tmp_path, offset
     # the lowest corner of the operating point's row, with the window's low end just below and just above it
     _, printed, _ = sized
     row = [line for line in printed.splitlines() if line.startswith("input conductance at 5.8 GHz (mS)")][-1]
-    values = dict(zip(size.SIGNOFF_CORNERS, (float(cell) * 1e-3 for cell in row.split()[-3:])))
+    values = dict(zip(SIGNOFF_CORNERS, (float(cell) * 1e-3 for cell in row.split()[-3:])))
     corner = min(values, key=values.get)
     spec = tmp_path / "spec.toml"
     spec.write_text(SPEC.read_text().replace("input_window = [0.021, 0.028]",

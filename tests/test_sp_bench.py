@@ -3,7 +3,7 @@ import math
 import pytest
 from conftest import ROOT
 
-from chrsize import ngspice, sim
+from chrsize import config, ngspice, sim
 
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
 CASE = ROOT / "tests" / "cases" / "edge_lna.spice"
@@ -16,8 +16,8 @@ def expected_s11_db(capacitance, frequency, rs=50.0):
 
 
 def run_sp(tmp_path, capacitance):
-    corners, _ = sim.load_limits(LIMITS)
-    tt = sim.choose_corners("mos_tt", corners)[0]
+    corners, _ = config.load_limits(LIMITS)
+    tt = config.named_corners("tt", corners)[0]
     deck = sim.compose((ROOT / "benches" / "sp.sp").read_text(), tt, 11, CASE)
     deck = deck.replace(".include", f".param input_capacitance={capacitance}\n.include", 1)
     text = ngspice.run(tmp_path / f"sp_{capacitance:g}", deck, name="run.sp")

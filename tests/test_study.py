@@ -20,7 +20,7 @@ STUDY = ROOT / "design" / "study"
 def benches(committed_netlist, tmp_path_factory):
     out = tmp_path_factory.mktemp("benches")
     # the NF row misses at tt, and signoff/pending lists it
-    status, printed = chrsize("sim", "lna", "--netlist", str(committed_netlist), "--corners", "mos_tt",
+    status, printed = chrsize("sim", "lna", "--netlist", str(committed_netlist), "--corners", "tt",
                               "--benches", "ac,sp,noise", "--pending", str(ROOT / "signoff" / "pending"),
                               "--out", str(out))
     assert status == 0, printed
@@ -137,19 +137,19 @@ def test_cost_takes_the_worst_corner_in_either_order():
 
 def test_area_of_one_plate_by_hand():
     # a 20 um square plate with its 1 um border each side, and half again for wiring
-    assert candidates.area([("cmim", {"w": 20.0, "l": 20.0, "m": 1})]) == pytest.approx(1.5 * 22 * 22)
+    assert candidates.area([{"kind": "cmim", "w": 20.0, "l": 20.0, "m": 1}]) == pytest.approx(1.5 * 22 * 22)
 
 
 def test_area_counts_unit_fingers_not_total_width():
-    unit = {"w": 10.0, "l": 0.13, "ng": 2, "m": 3}
-    assert candidates.area([("nmos", unit)]) == pytest.approx(1.5 * 3 * (5.0 + 1.5) * (2 * 0.73 + 1.5))
+    unit = {"kind": "nmos", "w": 10.0, "l": 0.13, "ng": 2, "m": 3}
+    assert candidates.area([unit]) == pytest.approx(1.5 * 3 * (5.0 + 1.5) * (2 * 0.73 + 1.5))
 
 
 @pytest.mark.parametrize("name", ["boosted_plan", "boosted_searched", "boosted_robust", "complementary"])
 def test_study_sizes_are_written_by_the_generator(name, tmp_path):
     values = candidates.load(STUDY / f"{name}.json")
     title = (STUDY / f"{name}_sizes.toml").read_text().splitlines()[0][2:]
-    assert candidates.sizes(values, title) == (STUDY / f"{name}_sizes.toml").read_text()
+    assert candidates.sizes_text(values, title) == (STUDY / f"{name}_sizes.toml").read_text()
 
 
 def test_garbled_values_file_fails(tmp_path):

@@ -1,12 +1,12 @@
 import pytest
 from conftest import ROOT, SIZES
 
-from chrsize import ngspice, sim, size
-from chrsize.netlist import read_sizes
+from chrsize import admittance, bias, circuit, config, network, ngspice, sim, size, sizes
 
 SPEC = ROOT / "specs" / "lna_5g.toml"
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
-CORNERS = size.SIGNOFF_CORNERS
+CORNERS = list(size.load_spec(SPEC, LIMITS)["corners"])
+SIGNAL = circuit.lna().signal_transistors()
 # the band in which the sizing's predictions track ngspice, as doc/datasheet.rst states it at tt; it holds
 # at all three sign-off corners
 GAIN_BAND_DB = 1.0
@@ -28,28 +28,19 @@ DENSITY_MISS = pytest.mark.xfail(strict=True, reason="M7's current density at fa
 @pytest.fixture(scope="module")
 def predicted(corner_tables):
     spec = size.load_spec(SPEC)
-    design = {"devices": read_sizes(SIZES)}
+    design = {"devices": sizes.read(SIZES)}
     tables = size.Tables(spec, corner_tables)
     found = {}
     for corner in CORNERS:
-        point = size.operating_point(design, spec, tables, corner)
-        point = size.with_measured_admittances(point, design, spec)
-        found[corner] = point, size.predict(point, spec)
+        point = bias.operating_point(design, spec, tables, corner)
+        point = admittance.with_measured_admittances(point, design, spec)
+        found[corner] = point, network.predict(point, spec)
     return found
 
 
 @pytest.fixture(scope="module")
 def limits_corners():
-    # the prediction takes its conditions from the specification and the benches theirs from the limits
-    spec = size.load_spec(SPEC)
-    chosen = sim.choose_corners(",".join(spec["corners"][corner]["mos"] for corner in CORNERS),
-                                sim.load_limits(LIMITS)[0])
-    for name, corner in zip(CORNERS, chosen):
-        settings = spec["corners"][name]
-        passives = (sim.PASSIVES[corner.get("res")], sim.PASSIVES[corner.get("cap")])
-        assert (corner["name"], corner["vdd"], corner["temp"], passives) == \
-            (name, settings["vdd"], settings["temp"], (settings["passives"], settings["passives"]))
-    return dict(zip(CORNERS, chosen))
+    return {corner["name"]: corner for corner in config.load_limits(LIMITS)[0]}
 
 
 @pytest.fixture(scope="module")
@@ -73,8 +64,8 @@ def operating_deck(netlist, corner):
     # the input is DC-blocked in every bench, so it has no external DC path here
     lines = [f"device operating points at {corner['name']}", "xdut in out vdd 0 lna", "vsupply vdd 0 {vdd}",
              ".control", "set num_threads=1", "op"]
-    devices = read_sizes(SIZES)
-    for name in size.SIGNAL_DEVICES:
+    devices = sizes.read(SIZES)
+    for name in SIGNAL:
         model = f"sg13_lv_{devices[name]['kind']}"
         for quantity in ("gm", "ids"):
             lines.append(f"print @n.xdut.x{name.lower()}.n{model}[{quantity}]")
@@ -84,12 +75,12 @@ def operating_deck(netlist, corner):
 @pytest.fixture(scope="module")
 def operating(limits_corners, committed_netlist, tmp_path_factory):
     folder = tmp_path_factory.mktemp("operating")
-    devices = read_sizes(SIZES)
+    devices = sizes.read(SIZES)
     found = {}
     for name, corner in limits_corners.items():
         values = ngspice.figures(ngspice.run(folder / name, operating_deck(committed_netlist, corner)))
         found[name] = {}
-        for device in size.SIGNAL_DEVICES:
+        for device in SIGNAL:
             label = f"@n.xdut.x{device.lower()}.nsg13_lv_{devices[device]['kind']}"
             found[name][device] = values[f"{label}[gm]"], abs(values[f"{label}[ids]"])
     return found
@@ -130,7 +121,7 @@ def test_each_noise_source_tracks_the_noise_breakdown(predicted, simulated, corn
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("name", size.SIGNAL_DEVICES)
+@pytest.mark.parametrize("name", SIGNAL)
 def test_device_gm_id_tracks_ngspice(predicted, operating, corner, name):
     point, _ = predicted[corner]
     gm, current = operating[corner][name]
@@ -141,7 +132,7 @@ def test_device_gm_id_tracks_ngspice(predicted, operating, corner, name):
 # the width is the same on both sides, so the density compares as the current
 @pytest.mark.parametrize("corner, name", [pytest.param(corner, name, marks=DENSITY_MISS)
                                           if (corner, name) == ("fast_cold", "M7") else (corner, name)
-                                          for corner in CORNERS for name in size.SIGNAL_DEVICES])
+                                          for corner in CORNERS for name in SIGNAL])
 def test_device_density_tracks_ngspice(predicted, operating, corner, name):
     point, _ = predicted[corner]
     _, current = operating[corner][name]

@@ -2,13 +2,8 @@ import math
 
 import klayout.db as db
 
+from chrsize.constants import snap
 from chrsize.layout.tech import tech
-
-GRID = 0.005
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
 
 
 def to_dbu(value):
@@ -16,7 +11,7 @@ def to_dbu(value):
 
 
 class Rect:
-    """A box in um, snapped to the kit's 5 nm grid."""
+    # snapped box in um
 
     def __init__(self, left, bottom, right, top):
         self.left, self.bottom = snap(min(left, right)), snap(min(bottom, top))
@@ -69,7 +64,7 @@ def ring(cell, name, outer, width):
 
 
 def squares(cell, name, area, size, space):
-    """Fill area with a centred array of squares; returns how many were placed."""
+    # centred square array
     pitch = size + space
     columns = int(math.floor((area.width - size) / pitch + 1e-6)) + 1
     rows = int(math.floor((area.height - size) / pitch + 1e-6)) + 1
@@ -90,7 +85,7 @@ def contacts(cell, area):
 
 
 def label(cell, metal, rect, text):
-    # a port is a pin shape and a text on the metal's pin purpose, in the top cell
+    # pin shape and text
     box(cell, metal + ".pin", rect)
     x, y = rect.center
     cell.shapes(layer_index(cell, metal + ".pin")).insert(
