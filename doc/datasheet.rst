@@ -66,8 +66,8 @@ schematic form, and no wiring capacitance is added.
 Figures
 =======
 
-The figures below come from ``make sim``, which runs ``chrsize sim lna
---corners mos_tt,mos_ss,mos_ff --mc 40 --seed 11`` on the netlist that
+The figures below come from ``make sim``, which runs ``chrsize sim lna --mc 40
+--seed 11`` at every corner of the locked specification on the netlist that
 ``make netlist`` exports from the committed sizes. The mismatch samples are
 taken at tt.
 

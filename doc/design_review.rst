@@ -776,3 +776,138 @@ circuit, and the committed sizes came out unchanged. No limit was eased.
      - ngspice writes the sweep as a binary raw file, which numpy reads
        whole. scripts/lut_benchmark.py times both in one run.
      - The ratio in the README, section Runs.
+
+Review of the package structure
+===============================
+
+A review of the package at c5afbc5 read chrsize/, study/ and tests/ for the
+places that a change of the circuit must touch. Its findings changed the
+package, not the circuit. ``chrsize size lna`` printed the same tables and
+wrote the same sizes file and schematic values before and after, byte for
+byte. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test, run or pending row
+   * - P1
+     - The LNA's devices, pins and roles were kept by hand in netlist.py,
+       size.py, study/candidates.py, study/search.py and the tests, so one
+       change of the circuit meant six edits.
+     - serious
+     - design/lna_devices.toml lists every device with its kind, pins, role,
+       layout group and noise flag. The netlist check, the sizes writer, the
+       small-signal network, the noise breakdown, the study's candidates and
+       the tests take the devices from it. The study's boosted stage is the
+       table less six devices.
+     - tests/test_circuit.py adds a resistor to a copy of the table, and the
+       netlist check, the sizes writer and the noise breakdown each name it.
+       Only the stage's equations in stage.py, bias.py and size.py name a
+       device in a string, which tests/test_circuit.py holds.
+   * - P2
+     - size.py held about nine concerns in 1364 lines, and wrapped the lookup
+       table with lookups of its own past its grid.
+     - minor
+     - The sizing is split into stage, bias, admittance, network, report and
+       size, the sizes file into sizes, and the iterations into solve. The
+       lookups past the grid are methods of lut.Table, and the sweeps moved
+       from lut.py into sweep.py. No module of chrsize/ holds more than 532
+       lines.
+     - ``chrsize size lna`` on the tables of ``make lut`` printed the same
+       output at 08a2b62 and after the split. tests/test_lut.py checks each
+       lookup past the grid by hand.
+   * - P3
+     - The sign-off corners were written in five places and named three
+       ways, and the limits twice.
+     - serious
+     - The locked limits file is the one place. Every verb and the study
+       read corners and limits from it and name corners as it does.
+       specs/lna_5g.toml keeps the conditions and the sizing targets, and its
+       source and load must equal the locked file's rsource and cload.
+     - tests/test_size.py fails a specification that names a limit or a
+       corner, or a different source or load. tests/test_config.py holds the
+       Makefile's corner list to the locked file.
+   * - P4
+     - Boltzmann's constant stood in three modules, the 0.005 um grid and its
+       snap in three, and instance lines had three writers.
+     - minor
+     - chrsize/constants.py holds the constants and the grid, and
+       sizes.instance_line writes every instance line of the tables' decks,
+       the sizing's ac run and the study's candidates.
+     - tests/test_circuit.py checks an instance line of each kind.
+   * - P5
+     - The README restated the design document's tables, and the layout
+       package alone used capitalised docstrings.
+     - minor
+     - The README is a manual of the verbs, targets and modules and points
+       to LNA design for the circuit. The layout package's comments follow
+       the house style.
+     - Read, not tested.
+
+The change went to one reviewer, who got only the requirements and the plan
+with the proposed structure. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test, run or pending row
+   * - P6
+     - With corners named only by the locked file, the crossings, the
+       power-up corner and other runs outside it could no longer be named.
+     - serious
+     - The crossings keep their own table in study/search.py, run by its
+       ``--crossings`` option, and may not reuse a locked name. The power-up
+       bench is not built yet.
+     - tests/test_circuit.py. ``chrsize:crossings`` and
+       ``chrsize:bench:powerup``
+   * - P7
+     - A device added to the table has no size and no bias, so the sizing
+       cannot place it.
+     - minor
+     - Holds. The sizing sizes the devices of its equations and fails naming
+       any other device of the table. The test sizes the added resistor by
+       hand before it reads the noise breakdown.
+     - tests/test_circuit.py
+   * - P8
+     - A noise source that the network does not place would be counted at
+       no node.
+     - serious
+     - The table refuses a noise flag on a transistor outside the signal
+       path. A resistor's noise lies between its ends, and an end outside the
+       network, such as the pmos diode under RFP, is held by its driver.
+     - tests/test_circuit.py, a bias transistor marked as a noise source.
+   * - P9
+     - Passive groups by kind put RB, C6 and C8 beside the output
+       resistors, the start-up devices sat in the mirror groups, and nothing
+       marks M2 and M3 as the pair.
+     - minor
+     - The resistors and coupling capacitors are grouped by stage and the
+       start-up devices have groups of their own. A group holds one kind, and
+       only the MOS groups take a guard ring. The matched pair is drawn from
+       its group when the block is laid out.
+     - tests/test_circuit.py refuses a group of two kinds.
+       ``chrsize:layout:lna``
+   * - P10
+     - Merging the constants and snaps, moving the lookups and re-deriving
+       the network could change a digit of the sizes.
+     - serious
+     - Each step was compared with the printed output of the previous main
+       on the same tables.
+     - tests/test_size_lna.py compares the sizing's output with
+       design/lna_sizes.toml, and ``make size`` left the file and
+       xschem/lna.sch unchanged.
+   * - P11
+     - A topology could leave a net that one pin alone touches.
+     - minor
+     - Every topology of the table is checked for such nets when it loads.
+     - tests/test_circuit.py, the boosted stage with RG8 left in.
