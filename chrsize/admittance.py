@@ -6,32 +6,33 @@ import numpy as np
 from chrsize import ngspice, post, sizes
 from chrsize.stage import SizingError
 
-# The tables hold a reciprocal set of capacitances, without the transcapacitance Cdg of about twice Cgd,
-# which moves the predicted S11 by more than 1 dB, so the signal devices take the full matrix that an ac
-# run of each device at its bias sees. The same run gives the conductance that the gate resistance and
-# the channel's delay add, which grows as f^2, and a noise run at the spot frequency gives the noise
-# current of each device's drain and gate with its terminals held: channel, induced gate, gate and bulk
-# resistance noise together, as ngspice's breakdown counts them.
 TERMINALS = ("d", "g", "s", "b")
 NOISE_TERMINALS = ("d", "g")
 NOISE_RAW = "noise.raw"
 
-# the second frequency of the capacitance run, below the spot frequency by this factor
+# the conductance at the spot frequency over this factor is taken off, leaving the part growing as f^2
 LOSS_DIVIDER = 100.0
 
 
 def terminal_levels(device, bias):
-    # the source at ground; a pmos mirrors every voltage
+    # source at ground
     sign = 1 if device["kind"] == "nmos" else -1
     return {"d": sign * bias["vds"], "g": sign * bias["vgs"], "s": 0.0, "b": -sign * bias["vsb"]}
 
 
+# The tables hold reciprocal capacitances without the transcapacitance Cdg, about twice Cgd, which moves
+# the predicted S11 by more than 1 dB. So the signal devices take the full matrix from an ac run of each
+# device at its bias. The same run gives the conductance that the gate resistance and the channel's delay
+# add, which grows as f^2. A noise run at the spot frequency gives the noise current at each device's held
+# drain and gate, which sums channel, induced gate, gate resistance and bulk resistance noise as ngspice's
+# breakdown counts them.
 def capacitance_deck(point, design, spec):
     settings = spec["corners"][point["corner"]]
     frequency = spec["conditions"]["frequency"]
     low = frequency / LOSS_DIVIDER
     lines = [f"capacitances of the signal devices at {point['corner']}", f".lib cornerMOSlv.lib {settings['mos']}",
              f".temp {settings['temp']}"]
+    # one copy per driven terminal
     spot, base = [], []
     for name in point["circuit"].signal_transistors():
         device = design["devices"][name]
@@ -42,13 +43,12 @@ def capacitance_deck(point, design, spec):
                 node = f"{name}_{driven}_{terminal}".lower()
                 lines.append(f"v{node} {node} 0 dc {level[terminal]:.6g}" + (" ac 1" if terminal == driven else ""))
                 nodes.append(node)
-                # current into the device is the negative of the source's
+                # current into the device
                 spot += [f"let c_{node} = -imag(i(v{node})) / (2 * pi * {frequency:g})", f"print c_{node}",
                          f"let g_{node} = -real(i(v{node}))", f"print g_{node}"]
                 base += [f"let r_{node} = -real(i(v{node}))", f"print r_{node}"]
             lines.append(sizes.instance_line(f"x{name}_{driven}", nodes, device))
-    # each held terminal's current, 1 V per A, stacked in series on a noiseless reference, so that one
-    # noise run lists every device's own share
+    # each held terminal's current at 1 V per A, stacked on a noiseless reference, so one run lists every share
     lines += ["vnoise noise_reference 0 dc 0 ac 1", "enoise noise_0 0 noise_reference 0 1"]
     below = "noise_0"
     for name in point["circuit"].signal_transistors():
@@ -67,15 +67,16 @@ def capacitance_deck(point, design, spec):
                     node = f"{node}_held"
                 nodes.append(node)
             lines.append(sizes.instance_line(f"x{name}_n{sensed}", nodes, device))
+    # capacitance runs at two frequencies
     lines += [".control", "set num_threads=1", f"ac lin 1 {frequency:g} {frequency:g}"] + spot
     lines += [f"ac lin 1 {low:g} {low:g}"] + base
-    # the spectral densities are the current plot after the run; their plot's number depends on the build
+    # the noise plot's number depends on the build, so write takes the densities from the current plot
     lines += [f"noise v({below}) vnoise lin 1 {frequency:g} {frequency:g} 1", "set filetype=ascii", f"write {NOISE_RAW}"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def noise_currents(path, design, frequency, transistors):
-    # the density of each device's own noise at its held drain and gate, in A^2/Hz
+    # own noise densities in A^2/Hz
     names, values = post.read_raw(path)
     if "frequency" not in names or values.shape[0] != 1:
         raise SizingError(f"{path} does not hold one noise point")
@@ -100,6 +101,7 @@ def measured_admittances(point, design, spec, folder=None):
         currents = noise_currents(run / NOISE_RAW, design, frequency, point["circuit"].signal_transistors())
     result = {}
     for name in point["circuit"].signal_transistors():
+        # matrices by driven terminal
         matrices = {key: np.zeros((4, 4)) for key in "cgr"}
         for column, driven in enumerate(TERMINALS):
             for row, terminal in enumerate(TERMINALS):

@@ -49,8 +49,8 @@ def operating_point(design, spec, tables, corner):
     def pmos_gate(current):
         return pmos.diode_vgs(current / width_of("MB4"), lp)
 
-    # constant-gm reference: MB4 and MB2 carry the searched current, MB3 copies it into MB1 at its own
-    # VDS, and the zero-current state is left out of the search
+    # constant-gm reference
+    # MB4 and MB2 carry the searched current, and MB3 copies it into MB1 at its own VDS
     def left_branch(current):
         vsg = pmos_gate(current)
 
@@ -71,16 +71,18 @@ def operating_point(design, spec, tables, corner):
         vgs_b = nmos.guarded_vgs(current / width_of("MB2"), clamp(vdd - vsg - drop), lr, drop)
         return vgs_a - vgs_b - drop
 
+    # the search range leaves out the zero-current state
     reference = bisect(reference_error, 2e-6, 2e-3, f"reference current at {corner}")
     vsg, reference_copy, vgs_a = left_branch(reference)
 
+    # reference copies
     def copy(name, vsd):
         return width_of(name) * pmos.lookup("id_w", vsg, clamp(vsd), lp)
 
     def sink(name, vds):
         return width_of(name) * nmos.lookup("id_w", vgs_a, clamp(vds), lr)
 
-    # gate lines of M7 and M8: an nmos copy of the reference out of a one-finger pmos diode
+    # gate lines of M7 and M8
     def pmos_line(sink_name, diode):
         def gate(current):
             return pmos.diode_vgs(current / width_of(diode), length_of(diode))
@@ -91,7 +93,7 @@ def operating_point(design, spec, tables, corner):
     line, vsg7 = pmos_line("MB10", "MB9")
     line8, vsg8 = pmos_line("MB15", "MB14")
 
-    # replica lines of M2 and M6: a pmos copy into a diode of replica_fingers fingers
+    # replica lines of M2 and M6
     def replica_line(feed_name, diode):
         def gate(current):
             return nmos.diode_vgs(current / width_of(diode), length_of(diode))
@@ -103,7 +105,7 @@ def operating_point(design, spec, tables, corner):
     feed2, vb2 = replica_line("MB5", "MB6")
     feed6, vb6 = replica_line("MB11", "MB12")
 
-    # M1 replica over RBR and its feed
+    # replica of M1 over RBR
     def replica1(current):
         return nmos.diode_vgs(current / width_of("MB8"), length_of("MB8"), current * resistor["RBR"])
 
@@ -113,12 +115,12 @@ def operating_point(design, spec, tables, corner):
     vrbr = feed1 * resistor["RBR"]
     vb1 = vgs8 + vrbr
 
-    # M3's gate line: a reference copy through RB3 below vdd
+    # gate line of M3
     current13 = settle(lambda current: sink("MB13", vdd - current * resistor["RB3"]), reference, "MB13 current",
                        1e-12)
     vb3 = vdd - current13 * resistor["RB3"]
 
-    # booster: R6 carries what M6 sinks beyond what M8 sources
+    # booster gate voltage
     def booster_currents(vgb):
         return (width_of("M6") * nmos_rf.lookup("id_w", vb6, clamp(vgb), length_of("M6")),
                 width_of("M8") * pmos_rf.lookup("id_w", vsg8, clamp(vdd - vgb), length_of("M8")))
@@ -127,7 +129,7 @@ def operating_point(design, spec, tables, corner):
                  f"V(gb) at {corner}")
     current6, current8 = booster_currents(vgb)
 
-    # common-gate device between RB and R1
+    # common-gate device
     rb, r1 = resistor["RB"], resistor["R1"]
 
     def input_error(current):
@@ -141,7 +143,7 @@ def operating_point(design, spec, tables, corner):
     vin = current1 * rb
     vx = vdd - current1 * r1
 
-    # z, where the follower delivers what M2 sinks
+    # summing node z
     def summing_error(vz):
         current2 = width_of("M2") * nmos_rf.lookup("id_w", vb2, clamp(vz), length_of("M2"))
         current3 = width_of("M3") * nmos_rf.lookup_extended("id_w", max(vb3 - vz, 0.0), clamp(vdd - vz),
@@ -151,7 +153,7 @@ def operating_point(design, spec, tables, corner):
     vz = bisect(summing_error, 0.01, min(vb3, vdd) - 1e-3, f"V(z) at {corner}")
     current2 = width_of("M2") * nmos_rf.lookup("id_w", vb2, clamp(vz), length_of("M2"))
 
-    # output stage: M4 sinks M7's current and RL4's
+    # output stage
     def output_error(vout):
         current4 = width_of("M4") * nmos_rf.lookup("id_w", vout, clamp(vout), length_of("M4"))
         current7 = width_of("M7") * pmos_rf.lookup("id_w", vsg7, clamp(vdd - vout), length_of("M7"))
@@ -163,11 +165,11 @@ def operating_point(design, spec, tables, corner):
     vpb = vdd - vsg
     drop = reference * resistor["RREF"]
     startup = width_of("MS3") * pmos.lookup("id_w", clamp(vdd), clamp(vdd), length_of("MS3"))
-    # MS2 must sink several times what MS3 sources, with st near ground, or MS1 stays on
+    # start-up release ratio
     release = width_of("MS2") * nmos.lookup("id_w", vgs_a, 0.1, length_of("MS2")) / startup
 
-    # bias of every device but the start-up devices, which sit off or in triode by design:
-    # table, gate, drain, bulk, magnitude of each
+    # table and gate, drain and bulk magnitudes of each device
+    # the start-up devices are left out, as they sit off or in triode by design
     bias = {
         "M6": (nmos_rf, vb6, vgb, 0.0),
         "M8": (pmos_rf, vsg8, vdd - vgb, 0.0),
@@ -192,6 +194,7 @@ def operating_point(design, spec, tables, corner):
         "MB14": (pmos, vsg8, vsg8, 0.0),
         "MB15": (nmos, vgs_a, vdd - vsg8, 0.0),
     }
+    # small-signal values of each device
     points = {}
     four_kt = 4 * BOLTZMANN * (settings["temp"] + KELVIN)
     for name, (table, vgs, vds, vsb) in bias.items():
@@ -202,17 +205,16 @@ def operating_point(design, spec, tables, corner):
         cgs, cgd, cdb, csb = (values[key] * scale for key in ("cgs_w", "cgd_w", "cdb_w", "csb_w"))
         cgb = (values["cgg_w"] - values["cgs_w"] - values["cgd_w"]) * scale
         gm, rg = values["gm_w"] * scale, values["rg_w"] / scale
-        # the tables' channel noise and the gate resistance as a drain current gm^2 4kT Rg, until the noise
-        # run of the signal devices replaces them
+        # channel noise and gate resistance noise gm^2 4kT Rg, until the signal devices' noise run replaces them
         points[name] = {"vgs": vgs, "vds": vds, "vsb": vsb, "id": values["id_w"] * scale, "gm": gm,
                         "gmb": values["gmb_w"] * scale, "gds": values["gds_w"] * scale, "vdsat": values["vdsat"],
                         "gamma": values["gamma"], "rg": rg, "capacitance": capacitance_matrix(cgs, cgd, cgb, cdb, csb),
                         "loss": np.zeros((4, 4)), "drain_noise": four_kt * (values["gamma"] * gm + rg * gm**2),
                         "gate_noise": 0.0}
-    # M6 sinks both R6's current and M8's
+    # I6 already holds R6's current and M8's
     idd = (reference + reference_copy + line + line8 + feed1 + feed2 + feed6 + current13 + startup + current6
            + current1 + current2 + current7 + (vdd - vout) / resistor["RL4"])
-    # AC conductance of each gate line beside its bypass: the diode that drives it, or its resistor
+    # conductance driving each gate line
     diode8 = points["MB8"]
     lines = {"vb1": diode8["gm"] / (1 + (diode8["gm"] + diode8["gmb"]) * resistor["RBR"]),
              "vb2": points["MB6"]["gm"] + points["MB6"]["gds"] + points["MB5"]["gds"],
@@ -260,7 +262,6 @@ def headroom_misses(points, margin):
 
 
 def release_report(corner, release):
-    # the printed line, and the failure below RELEASE
     line = f"start-up release at {corner}: MS2 sinks {release:.1f} times the MS3 current"
     if release >= RELEASE:
         return line, None

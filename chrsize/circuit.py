@@ -9,7 +9,7 @@ PINS = {"nmos": ("d", "g", "s", "b"), "pmos": ("d", "g", "s", "b"), "rppd": ("pl
         "cmim": ("plus", "minus")}
 TRANSISTORS = ("nmos", "pmos")
 ROLES = ("signal", "coupling", "gate feed", "bypass", "bias", "startup")
-# the roles that only one kind can take
+# roles tied to one kind
 ROLE_KINDS = {"gate feed": "rppd", "coupling": "cmim", "bypass": "cmim"}
 SUPPLIES = ("vdd", "vss")
 PORTS = ("in", "out", "vdd", "vss")
@@ -74,7 +74,7 @@ class Circuit:
         return self.named("signal", transistor=True)
 
     def gate_lines(self):
-        # each gate feed as its gate and its line
+        # each feed's gate and line
         return {name: (self[name].pins[1], self[name].pins[0]) for name in self.named("gate feed")}
 
     def bypass(self):
@@ -84,13 +84,13 @@ class Circuit:
         return {name: self[name].pins for name in self.named("coupling")}
 
     def feeds_through(self, node):
-        # the gate feeds whose gate a coupling capacitor ties to node
+        # feeds coupled to node
         coupled = {pins[1] if pins[0] == node else pins[0] for pins in self.coupling().values() if node in pins}
         return tuple(name for name, (gate, _) in self.gate_lines().items() if gate in coupled)
 
 
 def signal_node(node):
-    # the supplies are AC ground
+    # supplies are AC ground
     return None if node in SUPPLIES else node
 
 
@@ -134,7 +134,7 @@ def load(path=TABLE):
 
 
 def check_nets(circuit):
-    # a net inside the block that one pin alone touches is a device left dangling
+    # nets with a single pin
     pins = {}
     for name, device in circuit.devices.items():
         for net in device.pins:
@@ -142,7 +142,7 @@ def check_nets(circuit):
     lone = [f"{net} ({pins[net][0]})" for net in pins if len(pins[net]) < 2 and net not in PORTS]
     if lone:
         raise CircuitError(f"{circuit.source}: nets that one pin alone touches: {', '.join(lone)}")
-    # the small-signal network places the signal transistors and puts a resistor's noise between its ends
+    # the network places only the signal transistors, while a resistor's noise sits between its ends
     unplaced = [name for name, device in circuit.devices.items()
                 if device.noise and device.transistor and device.role != "signal"]
     if unplaced:

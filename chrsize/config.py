@@ -7,7 +7,7 @@ from chrsize import pdk
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "wcs", "bcs")
-# the locked specification's corners and rows, as make and CI see it from the project's root
+# relative to the project root
 LIMITS_FILE = "signoff/lna.limits.toml"
 
 
@@ -16,11 +16,11 @@ class ConfigError(pdk.KitError, ValueError):
 
 
 class Entry(str):
-    # one table of an array of tables, named by its name key when it has one
+    # array-of-tables entry name
     pass
 
 
-# where a key sits, as a tuple of the table names above it
+# where a key sits
 
 def section_text(parts):
     entries = [index for index, part in enumerate(parts) if isinstance(part, Entry)]
@@ -120,6 +120,7 @@ class Table:
                 kind.check(table[key], path, parts, key)
             elif key not in self.optional:
                 raise ConfigError(missing(path, parts, key, kind))
+        # unknown keys
         for key in table:
             if key not in self.keys:
                 where = f"in {section_text(parts)}" if parts else "at the top level"
@@ -146,7 +147,7 @@ class Tables:
 
 
 class Named:
-    # tables under free names, such as [device.M1], whose keys table judges when it is given
+    # tables under free names
     name = "a table of tables"
 
     def __init__(self, table=None):
@@ -191,7 +192,7 @@ def check(data, schema, path, section=()):
     return data
 
 
-# the specification's limits file, which chrsize sim reads; every bench deck takes cload and rsource
+# the limits file, whose bench decks in chrsize sim all take cload and rsource
 
 CORNER = Table({"name": STRING, "process": STRING, "vdd": NUMBER, "temp": NUMBER, "res": STRING, "cap": STRING,
                 "params": numbers("cload", "rsource")},
@@ -218,7 +219,7 @@ def load_limits(path):
 
 
 def kit_corner(corner):
-    # the kit's sections of a corner of the limits file; passives left out are typical
+    # kit sections of a corner
     passives = {}
     for key in ("res", "cap"):
         passives[key] = corner.get(key, "typ")
@@ -237,7 +238,7 @@ def typical(corners):
 
 
 def named_corners(text, corners):
-    # a comma-separated choice among the corners of the limits file, every corner when text is empty
+    # corners chosen by name
     if not text:
         return list(corners)
     names = [item.strip() for item in text.split(",")]

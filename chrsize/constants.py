@@ -1,8 +1,8 @@
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
-# the temperature to which a noise figure is referred
+# noise figure reference temperature
 REFERENCE_TEMP = 290.0
-# the kit's drawing grid in um
+# kit drawing grid in um
 GRID = 0.005
 
 

@@ -7,9 +7,9 @@ import numpy as np
 from chrsize import config, ngspice, pdk, solve
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
-# the kit's sections of the MOS models
+# kit's MOS model sections
 SECTIONS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
-# the model's valid range, from cornerMOSlv.lib
+# valid range from cornerMOSlv.lib
 SHORTEST = 0.13
 LONGEST = 10.0
 NARROWEST = 0.15
@@ -20,8 +20,7 @@ VGS_STEP = 0.025
 VDS_STEP = 0.05
 TOP = 1.3
 TOLERANCE = 1e-9
-# lookups between two swept lengths further apart than this raise, because the interpolation error
-# that the LNA datasheet states was measured on neighbours at most this far apart
+# the LNA datasheet's interpolation error was measured on neighbours at most this far apart
 LENGTH_RATIO = 2.0
 
 AXES = ("l", "vsb", "vgs", "vds")
@@ -111,8 +110,7 @@ def command(dev, corner, temp, finger_width, rf, pre_layout, folder):
 
 
 def requested(args):
-    # each table that the options name as its device, corner, the kit's section and temperature, and the
-    # pre_layout flag; a corner is swept at its own temperature unless --temp names others
+    # a corner is swept at its own temperature unless --temp names others
     devices = choose(args.dev, DEVICES, "device")
     try:
         corners = config.named_corners(args.corners, config.load_limits(args.limits)[0])
@@ -147,7 +145,7 @@ def main(args):
 
 
 def load(dev, corner="mos_tt", temp=27, rf=False, folder="build/lut", pre_layout=1, finger_width=5.0, make=None):
-    # corner is the kit's section, and make the command that the messages name
+    # corner is a kit section such as mos_tt, and make the command that the messages name
     if make is None:
         make = (f"chrsize lut --dev {dev} --finger-width {finger_width:g} --out {folder}"
                 + (f" --rf --pre-layout {pre_layout}" if rf else "") + f" at the corner of {corner} and {temp:g} C")
@@ -168,6 +166,7 @@ def load(dev, corner="mos_tt", temp=27, rf=False, folder="build/lut", pre_layout
                 "ng": FINGERS}
     if rf:
         expected["pre_layout"] = pre_layout
+    # stored metadata check
     for key, value in expected.items():
         if table.metadata[key] != value:
             raise LutError(f"LUT {path} holds {key} {table.metadata[key]}, not {value}: make it again with {make}")
@@ -194,7 +193,7 @@ def bracket(axis, value, name):
 
 
 def in_log_length(low, high, fraction):
-    # a power of L between two lengths where both values are positive, and a straight line elsewhere
+    # power law where positive
     low, high = np.asarray(low, float), np.asarray(high, float)
     with np.errstate(divide="ignore", invalid="ignore"):
         positive = (low > 0) & (high > 0)
@@ -228,7 +227,7 @@ class Table:
         return self.data[quantity]
 
     def neighbours(self, l):
-        # the swept lengths on either side of l, or l itself where it was swept
+        # swept lengths around l
         axis = self.axes["l"]
         l = float(l)
         if not math.isfinite(l) or l < axis[0] - TOLERANCE or l > axis[-1] + TOLERANCE:
@@ -269,8 +268,7 @@ class Table:
         return in_log_length(*ends, fraction)
 
     def between_lengths(self, quantity, gm_id, l, vds, vsb):
-        # at one gm/ID the device sits at nearly the same inversion level at every length, so each swept
-        # length is read there and the two values are interpolated in log L
+        # one gm/ID holds nearly the same inversion level at every length, so each swept length is read there
         short, long, fraction = self.neighbours(l)
         ends = []
         for index in (short, long):
@@ -313,6 +311,7 @@ class Table:
         low, high = min(branch[0], branch[-1]), max(branch[0], branch[-1])
         if not low - TOLERANCE <= value <= high + TOLERANCE:
             raise LutError(f"{quantity} {value:g} is outside the table's {low:.4g} to {high:.4g} at {place}")
+        # inversion on a rising branch
         order = branch if steps[0] > 0 else -branch
         target = value if steps[0] > 0 else -value
         index = int(np.clip(np.searchsorted(order, target, side="right") - 1, 0, branch.size - 2))
@@ -330,7 +329,7 @@ class Table:
         vgs = self.vgs_at("gm_id", gm_id, vds, l, vsb)
         return vgs if quantity == "vgs" else self.lookup(quantity, vgs, vds, l, vsb)
 
-    # the sizing's lookups past the grid
+    # lookups past the grid
 
     def lookup_extended(self, quantity, vgs, vds, l, vsb=0.0):
         # the tables end at VSB 0.45 V, which the source of M3 passes at the fast corner, so the body axis
@@ -345,7 +344,7 @@ class Table:
         return high + (vsb - top) * (high - low) / (top - below)
 
     def vgs_extended(self, density, vds, l, vsb=0.0):
-        # VGS where ID/W takes density, on the body axis of lookup_extended
+        # inverse of lookup_extended
         if vsb <= float(self.axes["vsb"][-1]):
             return self.vgs_at("id_w", density, vds, l, vsb)
         top = float(self.axes["vgs"][-1])
@@ -356,7 +355,7 @@ class Table:
                             f"VGS at {density:.3g} A/m")
 
     def diode_vgs(self, density, l, vsb=0.0):
-        # from the top of the grid down, where any reachable density can be found
+        # starting at the top of the grid, where any reachable density can be found
         return solve.settle(lambda vgs: self.vgs_extended(density, vgs, l, vsb), 1.3,
                             f"diode voltage at {density:.3g} A/m, L {l} um")
 

@@ -12,7 +12,7 @@ from chrsize.sizes import KEYS, LENGTHS, MODELS
 CELL = "lna"
 PORTS = ("in", "out", "vdd", "vss")
 
-# kit symbols, with the kind and the signal-path form each draws
+# kind and rf per symbol
 SYMBOLS = {
     "sg13_lv_nmos": ("nmos", False),
     "sg13_lv_rf_nmos": ("nmos", True),
@@ -21,7 +21,7 @@ SYMBOLS = {
     "rppd": ("rppd", None),
     "cap_cmim": ("cmim", None),
 }
-# xschem's own pins, labels and title, which carry no device
+# symbols without a device
 DRAWING_SYMBOLS = {"ipin", "opin", "iopin", "lab_pin", "lab_wire", "title"}
 IDEAL = set("RCVIEGLBFH")
 
@@ -85,7 +85,7 @@ def objects(text):
         start = index
         tag = text[index]
         if tag == "[":
-            # a symbol embedded after its instance
+            # skip an embedded symbol
             end = text.find("\n]", index)
             if end < 0:
                 raise ValueError("unclosed embedded symbol block")
@@ -167,6 +167,7 @@ def write_values(sizes_path, schematic_path):
     extra = sorted(set(placed) - set(devices))
     if extra:
         raise NetlistError(f"instances of {schematic_path} without a device in {sizes_path}: {', '.join(extra)}")
+    # value edits as spans
     edits = []
     for name, device in devices.items():
         instance = placed[name]
@@ -191,6 +192,7 @@ def write_values(sizes_path, schematic_path):
             edits.append((position, position, separator + separator.join(appended)))
     if not edits:
         return False
+    # from the end, so that the earlier spans stay valid
     for begin, end, value in sorted(edits, reverse=True):
         text = text[:begin] + value + text[end:]
     write_atomic(schematic_path, text)
@@ -252,6 +254,7 @@ def export(schematic_path, out_dir="build/netlist", environ=None):
     try:
         # the kit's xschemrc puts simulations under $PWD
         environ["PWD"] = str(work)
+        # batch netlist run
         command = [program, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
                    "--tcl", "set top_is_subckt 1", "-o", str(work), "-l", str(work / "xschem.log"),
                    str(schematic_path)]
@@ -262,6 +265,7 @@ def export(schematic_path, out_dir="build/netlist", environ=None):
         log = "\n".join(part for part in (log, run.stdout, run.stderr) if part.strip())
         netlist_path = work / f"{schematic_path.stem}.spice"
         netlist = netlist_path.read_text(errors="replace") if netlist_path.is_file() else None
+        # log kept for any failure
         write_atomic(out_dir / "xschem.log", shlex.join(command) + "\n" + log + "\n")
         found = problems(run.returncode, log, netlist)
         if found:
@@ -342,7 +346,6 @@ def instance_line(where, words, inside):
 
 
 def compare(netlist_path, sizes_path, table=None):
-    # against the LNA's device table unless another, such as a topology of it, is given
     table = table or circuit.lna()
     connections = table.connections()
     found = sizes.read(sizes_path)
@@ -350,9 +353,11 @@ def compare(netlist_path, sizes_path, table=None):
     differences = []
     if ports != PORTS:
         differences.append(f".subckt {CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    # elements other than instances
     for where, name, inside in others:
         form = "an ideal element" if name[0].upper() in IDEAL else "not a kit device instance"
         differences.append(f"{name} ({where}) is {form}")
+    # instances against the sizes
     wanted = {name.lower(): name for name in found}
     seen = {}
     for device in devices:
@@ -371,6 +376,7 @@ def compare(netlist_path, sizes_path, table=None):
     for key, name in wanted.items():
         if key not in seen:
             differences.append(f"{name} is in {sizes_path} but not in the netlist")
+    # table devices without a size
     for name in connections:
         if name.lower() not in wanted:
             differences.append(f"{name} of the device table is not in {sizes_path}")
@@ -383,6 +389,7 @@ def compare_device(name, size, device, connections):
     if device["model"] != MODELS[kind]:
         differences.append(f"{name}: model {device['model']}, expected {MODELS[kind]}")
     parameters = device["parameters"]
+    # rf model on signal devices
     if kind in ("nmos", "pmos"):
         rfmode = parameters.get("rfmode")
         if size["rf"] and rfmode != 1:
@@ -395,6 +402,7 @@ def compare_device(name, size, device, connections):
             differences.append(f"{name}: no {key} in the netlist")
         elif abs(parameters[key] - expected) > 1e-9 * abs(expected) + 1e-21:
             differences.append(f"{name}: {key}={parameters[key]:g} in the netlist, {expected:g} in the sizes")
+    # pins against the device table
     pins = connections.get(name)
     if pins is None:
         differences.append(f"{name}: not in the device table")

@@ -27,7 +27,7 @@ class Network:
                     self.matrix[row, column] += row_sign * column_sign * gm
 
     def block(self, nodes, values):
-        # an admittance matrix between the given nodes, None for ground
+        # stamp a full admittance matrix
         for i, row in enumerate(nodes):
             for j, column in enumerate(nodes):
                 if row is not None and column is not None:
@@ -35,7 +35,7 @@ class Network:
 
 
 def nodes(circuit):
-    # the nets of the signal path and of the gate lines, the input first; the supplies are ground
+    # signal and gate-line nets
     found = ["in"]
     for name in circuit.named("signal") + circuit.named("coupling") + circuit.named("gate feed"):
         device = circuit[name]
@@ -45,12 +45,12 @@ def nodes(circuit):
 
 
 def placement(device):
-    # drain, gate and source; the bulk is AC ground
+    # bulk at AC ground
     return tuple(signal_node(pin) for pin in device.pins[:3])
 
 
 def scaled(device, input_scale):
-    # the scale applies to the common-gate device, whose source is the input
+    # common-gate device only
     return input_scale if device.pins[2] == "in" else 1.0
 
 
@@ -65,6 +65,7 @@ def network(point, spec, frequency, input_scale=1.0, with_source=True):
         # a net outside the network, such as the pmos diode under RFP, is held by its driver
         return index.get(name)
 
+    # passives and source
     if with_source:
         net.admittance(node("in"), None, 1 / spec["conditions"]["source"])
     for name in circuit.named("signal", transistor=False):
@@ -79,6 +80,7 @@ def network(point, spec, frequency, input_scale=1.0, with_source=True):
     for line, name in circuit.bypass().items():
         net.admittance(node(line), None, s * capacitor[name] + point["lines"][line])
 
+    # signal transistors
     for name in circuit.signal_transistors():
         d = point["devices"][name]
         scale = scaled(circuit[name], input_scale)
@@ -124,6 +126,7 @@ def edge_ghz(point, spec, input_scale=1.0):
     below = np.nonzero(gains[peak:] <= gains[peak] - 3)[0]
     if not below.size:
         return None
+    # the 3 dB crossing
     j = peak + below[0]
     level = gains[peak] - 3
     fraction = (gains[j - 1] - level) / (gains[j - 1] - gains[j])
@@ -131,8 +134,7 @@ def edge_ghz(point, spec, input_scale=1.0):
 
 
 def noise_sources(point, input_scale=1.0):
-    # each resistor's noise between its ends, and each transistor's at its drain and at its gate, the two
-    # taken as uncorrelated; the common-gate device's scales with its gm
+    # drain and gate noise taken as uncorrelated, and the common-gate device's scaled with its gm
     circuit = point["circuit"]
     kelvin = point["temp"] + KELVIN
     four_kt = 4 * BOLTZMANN * kelvin
@@ -154,10 +156,11 @@ def noise_sources(point, input_scale=1.0):
 def noise(point, spec, frequency, input_scale=1.0):
     rs = spec["conditions"]["source"]
     voltages, net, index = response(point, spec, frequency, input_scale)
-    # output per volt of source EMF: the drive above is the Norton current of 1 V behind Rs
+    # output per volt of source EMF, as the drive above is the Norton current of 1 V behind Rs
     transfer = voltages[index["out"]]
     inverse = np.linalg.inv(net.matrix)
     sources, kelvin = noise_sources(point, input_scale)
+    # shares referred to the source
     shares = {}
     for name, a, b, density in sources:
         column = np.zeros(len(index), dtype=complex)
@@ -176,7 +179,7 @@ def noise(point, spec, frequency, input_scale=1.0):
 def predict(point, spec, input_scale=1.0):
     low, high = spec["conditions"]["band"]
     frequency = spec["conditions"]["frequency"]
-    # a linear grid that holds both band edges exactly
+    # band grid hitting both edges
     band = np.linspace(low, high, int(round((high - low) / 10e6)) + 1)
     s11 = max(s11_db(point, spec, f, input_scale) for f in band)
     nf, excess = noise(point, spec, frequency, input_scale)
@@ -202,6 +205,6 @@ def band_conductance(point, spec, input_scale=1.0):
 
 
 def scale_for_band_conductance(point, spec, target):
-    # the factor on the common-gate device's gm and gmb that moves the conductance at the top of the band
+    # scale on the input device
     return solve.bisect(lambda scale: band_conductance(point, spec, scale) - target, 0.01, 10.0,
                         f"input device scale for {target * 1e3:g} mS at the top of the band")

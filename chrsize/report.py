@@ -32,6 +32,7 @@ def report(spec, design, points):
     tt = points[typical]
     lna = tt["circuit"]
     failures = []
+    # prediction columns
     scale_low, scale_high = (scale_for_band_conductance(tt, spec, end) for end in window)
     columns = {typical: predict(tt, spec),
                f"G {window[0] * 1e3:g} mS": predict(tt, spec, scale_low),
@@ -129,11 +130,13 @@ def report(spec, design, points):
     for miss in headroom_misses(points, margin):
         failures.append(f"headroom miss: {miss}")
 
+    # start-up release
     for corner in corners:
         line, failure = release_report(corner, points[corner]["release"])
         print(line)
         failures += [failure] if failure else []
 
+    # input conductance window
     misses = window_misses({c: band_conductance(points[c], spec) for c in corners}, window)
     for corner, value in misses.items():
         failures.append(f"input conductance {value * 1e3:.2f} mS at {corner} and "

@@ -11,7 +11,7 @@ from chrsize.stage import (SizingError, booster_resistance, booster_voltage, can
 
 TOPOLOGY = "gm_boosted"
 KINDS = ("nmos", "pmos")
-# the locked specification's rows that the sizing predicts, by the figure each reads
+# figures the sizing predicts
 FIGURES = ("gain_db", "nf_db", "s11_db", "f3db_ghz", "idd_ma")
 SPEC = config.Table({
     "block": config.Table({"name": config.STRING, "topology": config.STRING}),
@@ -46,15 +46,15 @@ SPEC = config.Table({
                                "replica_fingers"),
     }),
 })
-# the start-up pull-up is the narrowest, longest pmos that the tables hold, so that MS2, a copy of
-# the reference, holds st low once the reference runs
+# the pull-up MS3 is the narrowest, longest pmos the tables hold, so MS2, a reference copy, holds st low
+# once the reference runs
 STARTUP = {
     "MS1": {"kind": "nmos", "w": 1.0, "l": 0.13},
     "MS3": {"kind": "pmos", "w": 0.15, "l": 1.0},
 }
 RELEASE_WIDTH = 20.0
 CALIBRATION_STEPS = 20
-# relative on the currents, in volts on V(z)
+# relative on currents, volts on V(z)
 CALIBRATION_TOLERANCE = 1e-3
 LUT_FOLDER = "build/lut"
 
@@ -85,6 +85,7 @@ def load_spec(path, limits=config.LIMITS_FILE):
     replica = spec["sizing"]["bias"]["replica_fingers"]
     if isinstance(replica, bool) or not isinstance(replica, int) or replica < 1:
         raise SizingError(f"{path}: replica_fingers must be a whole number of fingers, at least 1")
+    # corners and limit rows
     spec["corners"] = {corner["name"]: config.kit_corner(corner) for corner in corners}
     spec["typical"] = config.typical(corners)["name"]
     for corner in corners:
@@ -102,7 +103,7 @@ def load_spec(path, limits=config.LIMITS_FILE):
 
 
 def table_lengths(spec, kind):
-    # every length that the sizing looks up, which the tables must hold as swept lengths
+    # lengths the tables must hold
     sizing = spec["sizing"]
     lna = circuit.lna()
     found = [target["l"] for name, target in sizing.items() if name in lna and lna[name].kind == kind]
@@ -128,7 +129,7 @@ class Tables:
         device = f"sg13_lv_{kind}"
         key = (device, settings["mos"], settings["temp"], rf)
         if key not in self.loaded:
-            # make lut sweeps every table of the sizing into build/lut; another folder needs the command itself
+            # make lut sweeps every table of the sizing into build/lut, and another folder needs the full command
             make = "make lut"
             if Path(self.folder).resolve() != Path(LUT_FOLDER).resolve():
                 make += f", or for {self.folder} {lut_command(self.spec, kind, corner, rf, self.folder)}"
@@ -171,14 +172,14 @@ def size(spec, tables):
         return m * unit
 
     def bias_device(name, kind, l, width):
-        # fingers near the tables' finger width, at the width that carries the wanted current
+        # fingers near the tables' width
         width = max(GRID, snap(width))
         devices[name] = {"kind": kind, "rf": False, "w": width, "l": l,
                          "ng": max(1, round(width / fingers[kind])), "m": 1}
         return width
 
     def replica(name, l, kind="nmos", count=1):
-        # count fingers of its signal device
+        # fingers of its signal device
         return bias_device(name, kind, l, count * fingers[kind])
 
     # constant-gm reference
@@ -202,7 +203,7 @@ def size(spec, tables):
         # a pmos copy of pb
         return bias_device(name, "pmos", lp, current / pmos.lookup("id_w", vsg, clamp(vsd), lp) * 1e6)
 
-    # booster: R6 from the gain of the pair at their operating points, which move with V(gb)
+    # booster pair and R6
     target6, target8 = sizing["M6"], sizing["M8"]
     l6, current6, gain = target6["l"], target6["current"], target6["gain"]
     l8, current8 = target8["l"], target8["current"]
@@ -234,6 +235,7 @@ def size(spec, tables):
     def gate_bias(widths=(None, None)):
         return lambda vgb: booster_voltage(vdd, booster(vgb, *widths)[2], current6, current8)
 
+    # the pair's operating points move with V(gb), so R6 and V(gb) settle together
     vgb = settle(gate_bias(), vdd / 2, "V(gb)", 1e-6)
     six, eight, _ = booster(vgb)
     width6 = signal_device("M6", "nmos", l6, six[1])
@@ -243,12 +245,12 @@ def size(spec, tables):
     replica_fingers = bias["replica_fingers"]
     width_replica = replica("MB12", l6, count=replica_fingers)
     feed("MB11", metres(width_replica) * nmos.lookup("id_w", vb6, vb6, l6), vdd - vb6)
-    # M8's gate line: an nmos copy of the reference out of one finger of M8 as a diode
+    # gate line of M8
     width14 = replica("MB14", l8, "pmos")
     line8 = metres(width14) * pmos.lookup("id_w", vsg8, vsg8, l8)
     bias_device("MB15", "nmos", lr, line8 / nmos.lookup("id_w", vgs_a, clamp(vdd - vsg8), lr) * 1e6)
 
-    # cancelling device at the voltage of z, holding its current at whole units
+    # cancelling device M2
     target = sizing["M2"]
     l2, current2, vz = target["l"], target["current"], target["vds"]
     vgs2 = nmos_rf.vgs_at("gm_id", target["gm_id"], vz, l2)
@@ -258,7 +260,7 @@ def size(spec, tables):
     width_replica = replica("MB6", l2, count=replica_fingers)
     feed("MB5", metres(width_replica) * nmos.lookup("id_w", vb2, vb2, l2), vdd - vb2)
 
-    # the follower carries M2's current, its gate a reference copy below vdd
+    # follower M3
     target = sizing["M3"]
     l3 = target["l"]
     vds3 = vdd - vz
@@ -272,7 +274,7 @@ def size(spec, tables):
         raise SizingError(f"M3's gate would sit at {vb3:.3f} V, above vdd: lower M2's vds or raise M3's gm/ID")
     rb3 = (vdd - vb3) / (metres(width13) * nmos.lookup("id_w", vgs_a, clamp(vb3), lr))
 
-    # common-gate device: RB completes the input conductance and R1 follows from the cancellation
+    # common-gate device
     target = sizing["M1"]
     l1, current1 = target["l"], target["current"]
     wanted = sizing["conductance"]
@@ -311,12 +313,12 @@ def size(spec, tables):
     rb = settle(lambda ohms: input_step(ohms, width1), rb, "RB at whole units", 1e-6)
     r1, vin, vb1 = state["r1"], state["vin"], state["vin"] + state["vgs"]
 
-    # replica of M1 over RBR, fed with its share of M1's current
+    # replica of M1 over RBR
     units1 = devices["M1"]["m"]
     replica("MB8", l1, count=replica_fingers)
     feed("MB7", replica_current(current1, units1, replica_fingers), vdd - vb1)
 
-    # output stage: V(out) = VGS4, and M4 carries M7's current and RL4's
+    # output stage
     target = sizing["M4"]
     l4 = target["l"]
     rl4 = sizing["RL4"]["ohms"]
@@ -331,15 +333,17 @@ def size(spec, tables):
     vsg7 = pmos_rf.vgs_at("gm_id", target7["gm_id"], vsd7, l7)
     width7 = signal_device("M7", "pmos", l7, current7 / pmos_rf.lookup("id_w", vsg7, vsd7, l7) * 1e6)
     vsg7 = pmos_rf.vgs_at("id_w", current7 / metres(width7), vsd7, l7)
-    # M7's gate line: an nmos copy of the reference into one finger of M7 as a diode
+    # gate line of M7
     width9 = replica("MB9", l7, "pmos")
     line = metres(width9) * pmos.lookup("id_w", vsg7, vsg7, l7)
     bias_device("MB10", "nmos", lr, line / nmos.lookup("id_w", vgs_a, clamp(vdd - vsg7), lr) * 1e6)
 
+    # start-up devices
     for name, settings in STARTUP.items():
         devices[name] = {"kind": settings["kind"], "rf": False, "w": settings["w"], "l": settings["l"], "ng": 1, "m": 1}
     bias_device("MS2", "nmos", lr, RELEASE_WIDTH)
 
+    # resistors and capacitors
     def resistor(name, ohms, width):
         try:
             length = passives.rppd_length(ohms, width)
@@ -369,8 +373,7 @@ def size(spec, tables):
         capacitor(name, bias["bypass"])
     design = {"devices": devices, "circuit": lna}
 
-    # each mirror copies the reference at another drain voltage than its own, so the feeds and RB3 are
-    # scaled until the operating point carries the targets
+    # mirrors copy the reference at other drain voltages, so the feeds and RB3 scale until the targets hold
     targets = (("MB11", "I6", current6), ("MB15", "I8", current8), ("MB7", "I1", current1), ("MB5", "I2", current2),
                ("MB10", "I7", current7))
     for _ in range(CALIBRATION_STEPS):

@@ -69,18 +69,18 @@ def check_device(path, name, device):
 
 
 def value_text(value):
-    # a tenth of a nanometre, below the grid, so that a value off the grid reads back as written
     if isinstance(value, bool):
         return "true" if value else "false"
     if isinstance(value, str):
         return f'"{value}"'
+    # a tenth of a nanometre, below the grid, so that a value off the grid reads back as written
     if isinstance(value, float):
         return repr(round(value, 4))
     return str(value)
 
 
 def text(devices, circuit, header=HEADER):
-    # in the order of the device table, which must name every device and no other
+    # in device table order
     missing = [name for name in circuit if name not in devices]
     if missing:
         raise SizesError(f"no size for {', '.join(missing)} of the device table {circuit.source}")
@@ -106,7 +106,6 @@ def write(devices, path, circuit, header=HEADER):
 
 
 def instance_line(name, nodes, device, pre_layout=1):
-    # widths and lengths in um; a MOS of the signal path takes the RF model
     kind = device["kind"]
     words = [name, *nodes, MODELS[kind], f"w={device['w']:g}u", f"l={device['l']:g}u"]
     if kind in ("nmos", "pmos"):

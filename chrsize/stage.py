@@ -10,8 +10,8 @@ class SizingError(pdk.KitError):
 
 
 def booster_gain(gm6, gm8, gds6, gds8, r6, load):
-    # both gates follow the input, so the complementary pair adds its transconductances into gb; load is
-    # the conductance that the gate feeds of M1 and M2 hang on gb through C1 and Cc
+    # both gates follow the input, so the complementary pair adds its transconductances into gb. load is
+    # the conductance that the gate feeds of M1 and M2 hang on gb through C1 and Cc.
     return (gm6 + gm8) / (gds6 + gds8 + 1 / r6 + load)
 
 
@@ -33,26 +33,26 @@ def parallel(*ohms):
 
 
 def resistance_beside(total, other):
-    # the resistance that beside other leaves total
+    # inverse of parallel
     if total >= other:
         raise SizingError(f"{total:.1f} ohm cannot be made beside {other:.1f} ohm")
     return 1 / (1 / total - 1 / other)
 
 
 def input_conductance(gm1, gmb1, gds1, gain, rx, shunt):
-    # M1's gate moves by -A v(in), gds1 feeds v(x) back to the source, rx loads the drain, and shunt is
-    # what else holds the input: RB, and RG6 and RG8 through C6 and C8
+    # M1's gate moves by -A v(in), gds1 feeds v(x) back to the source and rx loads the drain. shunt is
+    # the rest of the input's load, RB beside RG6 and RG8 through C6 and C8.
     return 1 / shunt + (gm1 * (1 + gain) + gmb1 + gds1) / (1 + gds1 * rx)
 
 
 def input_device_gain(gm1, gmb1, gds1, gain, rx):
-    # v(x) / v(in) of the common-gate device with its boosted gate
+    # gain from in to x
     return (gm1 * (1 + gain) + gmb1 + gds1) * rx / (1 + gds1 * rx)
 
 
 def cancellation_load(gm2, gm3, gain, rs, shunt, ratio=1.0):
     # M1's noise current i gives v(in) = i Rp / (1 + G Rp) and v(x) = -v(in) / (Rp Gx) whatever gds1 is,
-    # with Rp = Rs || shunt, and v(gb) = -A v(in); M3 and M2 turn v(x) and v(gb) into currents into z, so
+    # with Rp = Rs || shunt, and v(gb) = -A v(in). M3 and M2 turn v(x) and v(gb) into currents into z, so
     # the noise cancels when gm3 / Gx = A gm2 Rp. The follower's and M2's own conductances load z alike
     # for both currents and leave the condition. ratio scales M3's share, 1 cancelling below the poles.
     return ratio * gain * gm2 * parallel(rs, shunt) / gm3
@@ -63,7 +63,7 @@ def cancellation_ratio(gm2, gm3, gain, rs, shunt, rx):
 
 
 def summing_transconductance(gm2, gm3, gain, x_gain):
-    # current into a held z per volt at the input: M2 from v(gb) = -A v(in), M3 from v(x)
+    # current into a held z per volt at the input, M2's from v(gb) = -A v(in) and M3's from v(x)
     return gm2 * gain + gm3 * x_gain
 
 
@@ -72,8 +72,8 @@ def output_current(current7, vdd, vout, rl4):
 
 
 def voltage_gain(gmz, follower, gm4, rf, load):
-    # z feeds M4 and Rf; follower is the conductance that M3's source and M2's drain put on z,
-    # load the conductance on out
+    # z feeds M4 and Rf. follower is the conductance that M3's source and M2's drain put on z, and load
+    # the conductance on out.
     out_per_z = (gm4 * rf - 1) / (1 + load * rf)
     return gmz * out_per_z / (follower + (load + gm4) / (1 + load * rf))
 
@@ -84,7 +84,7 @@ def shunt_excess_noise(rs, ohms):
 
 
 def replica_resistance(rb, units, replica_fingers, fingers=2):
-    # the replica is replica_fingers of the fingers of M1's units, so its source resistor is that many times RB
+    # the replica holds replica_fingers of M1's fingers, so its source resistor scales RB by their ratio
     return units * fingers / replica_fingers * rb
 
 
@@ -123,17 +123,16 @@ def window_misses(values, window):
 
 
 def capacitance_matrix(cgs, cgd, cgb, cdb, csb):
-    # charge into each terminal d, g, s, b per volt on each, for a device whose capacitances are reciprocal
+    # d, g, s, b matrix of a device whose capacitances are reciprocal
     return np.array([[cgd + cdb, -cgd, 0.0, -cdb],
                      [-cgd, cgs + cgd + cgb, -cgs, -cgb],
                      [0.0, -cgs, cgs + csb, -csb],
                      [-cdb, -cgb, -csb, cdb + cgb + csb]])
 
 
-# the same relations on an operating point
+# relations on an operating point
 
 def gate_load(point):
-    # the gate feeds that C1 and Cc hang on gb
     return sum(1 / point["resistors"][name] for name in point["circuit"].feeds_through("gb"))
 
 
@@ -147,7 +146,6 @@ def drain_resistance(point):
 
 
 def input_shunt(point):
-    # RB, and the gate feeds that C6 and C8 hang on the input
     feeds = point["circuit"].feeds_through("in")
     return parallel(point["resistors"]["RB"], *(point["resistors"][name] for name in feeds))
 

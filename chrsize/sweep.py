@@ -12,7 +12,7 @@ from chrsize.lut import FINGERS, TOP, VDS_STEP, VGS_STEP, VSB, LutError, grid, t
 
 SWEEP = "sweep.raw"
 
-# the ac run of the RF tables: its frequency, its coarser grid, and the capacitances it replaces
+# ac run for RF tables
 AC_FREQUENCY = 1e8
 
 AC_VGS_STEP = 0.05
@@ -25,11 +25,11 @@ AC_RAW = "ac.raw"
 
 EXCITED = ("g", "d", "s")
 
-# each capacitance as the current of one terminal with one terminal driven, and the sign of that current
+# driven terminal, sensed terminal and sign of each capacitance
 AC_CAPACITANCES = {"cgg": ("g", "g", 1), "cgd": ("d", "g", -1), "cgs": ("s", "g", -1), "cdb": ("d", "b", -1),
                    "csb": ("s", "b", -1)}
 
-# operating-point values of the PSP instance inside the kit's subcircuit
+# PSP operating-point values
 RAW = ("ids", "gm", "gmb", "gds", "vdss", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cbd", "cjd", "cbs", "cjs", "sid",
        "vth", "rg")
 
@@ -57,8 +57,8 @@ def opening(title, dev, corner, temp):
 def deck(dev, corner, temp, lengths, finger_width, rf, pre_layout):
     polarity, lines = opening("lut", dev, corner, temp)
     unit = {"kind": dev.removeprefix("sg13_lv_"), "w": FINGERS * finger_width, "ng": FINGERS, "rf": rf}
-    # one instance per L and VSB on shared gate and drain lines, all in one sweep,
-    # which took about 1.3 s for 16 instances against 1.6 s for an alterparam and reset loop
+    # one instance per L and VSB on shared lines in one sweep, about 1.3 s for 16 instances
+    # against 1.6 s for an alterparam and reset loop
     count = 0
     for length in lengths:
         for vsb in VSB:
@@ -160,6 +160,7 @@ def corrected(arrays, ac, lengths, finger_width):
     shape = (len(lengths), len(VSB))
     coarse_vgs, coarse_vds = grid(AC_VGS_STEP), grid(AC_VDS_STEP)
     fine_vgs, fine_vds = grid(VGS_STEP), grid(VDS_STEP)
+    # coarse grid within the fine
     spots = [np.searchsorted(fine, coarse) for fine, coarse in ((fine_vgs, coarse_vgs), (fine_vds, coarse_vds))]
     if any(not np.allclose(fine[spot], coarse) for fine, coarse, spot in
            ((fine_vgs, coarse_vgs, spots[0]), (fine_vds, coarse_vds, spots[1]))):
@@ -172,6 +173,7 @@ def corrected(arrays, ac, lengths, finger_width):
         across = np.apply_along_axis(lambda row: np.interp(fine_vds, coarse_vds, row), -1, difference)
         both = np.apply_along_axis(lambda column: np.interp(fine_vgs, coarse_vgs, column), -2, across)
         arrays[f"{key}_w"] = stored + both
+    # fT from the corrected Cgg
     arrays["ft"] = ratio(arrays["gm_w"], 2 * np.pi * arrays["cgg_w"],
                          np.isfinite(arrays["gm_id"]) & (arrays["cgg_w"] > 0))
     return arrays
@@ -206,7 +208,7 @@ def quantities(values, lengths, finger_width, temp):
     shape = (len(lengths), len(VSB)) + values.shape[2:]
     raw = {name: value.reshape(shape) for name, value in raw.items()}
     width = FINGERS * finger_width * 1e-6
-    # Cgg = cgg + cgsol + cgdol, Cgs = cgs + cgsol, Cgd = cgd + cgdol, Cdb = cjd + cbd, Csb = cjs + cbs
+    # capacitances with overlap and junction
     cgg = raw["cgg"] + raw["cgsol"] + raw["cgdol"]
     cgs = raw["cgs"] + raw["cgsol"]
     cgd = raw["cgd"] + raw["cgdol"]
@@ -263,6 +265,7 @@ def sweep(dev, corner="mos_tt", temp=27.0, lengths=(0.13,), finger_width=5.0, rf
     run_folder = folder / "run" / Path(name).stem
     polarity = 1 if dev.endswith("nmos") else -1
     text = deck(dev, corner, temp, lengths, finger_width, rf, pre_layout)
+    # dc sweep
     log = ngspice.run(run_folder, text, outputs=[SWEEP])
     ran_at = ngspice.temperature(log, f"{run_folder}/{ngspice.LOG}")
     if abs(ran_at - temp) > 1e-6:
@@ -278,6 +281,7 @@ def sweep(dev, corner="mos_tt", temp=27.0, lengths=(0.13,), finger_width=5.0, rf
         ngspice.run(ac_folder, ac_deck(dev, corner, temp, lengths, finger_width, pre_layout), outputs=[AC_RAW])
         plots = ngspice.read_binary(ac_folder / AC_RAW)
         arrays = corrected(arrays, parse_ac(plots, count, str(ac_folder / AC_RAW)), lengths, finger_width)
+    # axes and metadata
     arrays.update(
         l=np.array(lengths, float),
         vsb=np.array(VSB),

@@ -82,9 +82,10 @@ def test_added_device_is_named_by_the_netlist_check_the_sizes_writer_and_the_noi
     ('M6 = { kind = "nmos"', 'M6 = { kind = "nokit"', "kind 'nokit'"),
     ('pins = ["gb", "g6", "vss", "vss"]', 'pins = ["gb", "g6", "vss"]', "has 3 pins"),
     ('role = "coupling", group = "input_coupling"', 'role = "feed", group = "input_coupling"', "role 'feed'"),
-    ('C6 = { kind = "cmim", pins = ["in", "g6"], role = "coupling"', 'C6 = { kind = "cmim", pins = ["in", "g6"], role = "gate feed"',
+    ('pins = ["in", "g6"], role = "coupling"', 'pins = ["in", "g6"], role = "gate feed"',
      "cannot have the role 'gate feed'"),
-    ('group = "output", noise = true', 'group = "output_pmos", noise = true', "group 'output_pmos' holds more than one kind"),
+    ('group = "output", noise = true', 'group = "output_pmos", noise = true',
+     "group 'output_pmos' holds more than one kind"),
     ('without = ["M8", "C8"', 'without = ["M9", "C8"', "leaves out M9"),
     ('pins = ["nr", "vss", "vss"]', 'pins = ["nx", "vss", "vss"]', "nr (MB2), nx (RREF)"),
     ('role = "bias", group = "nmos_mirror", noise = false }', 'role = "bias", group = "nmos_mirror", noise = true }',
@@ -101,7 +102,8 @@ def test_topology_that_leaves_a_net_dangling_fails(tmp_path):
     # RG8 stays without its line's diode and bypass and without M8's gate
     path = replaced(tmp_path, 'without = ["M8", "C8", "RG8", "MB14", "MB15", "CF8"]',
                     'without = ["M8", "C8", "MB14", "MB15", "CF8"]')
-    with pytest.raises(circuit.CircuitError, match=re.escape("(boosted): nets that one pin alone touches: vb8 (RG8), g8 (RG8)")):
+    lone = "(boosted): nets that one pin alone touches: vb8 (RG8), g8 (RG8)"
+    with pytest.raises(circuit.CircuitError, match=re.escape(lone)):
         circuit.load(path)
 
 

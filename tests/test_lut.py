@@ -610,14 +610,16 @@ def test_truncated_sweep_fails(tables, tmp_path):
 
 def test_missing_table_names_the_command(tmp_path):
     make = lut.command("sg13_lv_nmos", "slow_hot", 85, 5.0, False, 1, tmp_path)
-    with pytest.raises(lut.LutError, match="sg13_lv_nmos_mos_ss_85C_w5_ng2_plain.npz not found.*"
-                                           "chrsize lut --dev sg13_lv_nmos --corners slow_hot --temp=85 --finger-width 5"):
+    expected = ("sg13_lv_nmos_mos_ss_85C_w5_ng2_plain.npz not found.*"
+                "chrsize lut --dev sg13_lv_nmos --corners slow_hot --temp=85 --finger-width 5")
+    with pytest.raises(lut.LutError, match=expected):
         lut.load("sg13_lv_nmos", corner="mos_ss", temp=85, folder=tmp_path, make=make)
 
 
 @pytest.mark.parametrize("options, runs", [
     (["--corners", "slow_hot"], [("sg13_lv_nmos", "slow_hot", "mos_ss", 85)]),
-    (["--corners", "fast_cold,tt"], [("sg13_lv_nmos", "fast_cold", "mos_ff", -40), ("sg13_lv_nmos", "tt", "mos_tt", 27)]),
+    (["--corners", "fast_cold,tt"],
+     [("sg13_lv_nmos", "fast_cold", "mos_ff", -40), ("sg13_lv_nmos", "tt", "mos_tt", 27)]),
     (["--corners", "slow_hot", "--temp", "27,-40"],
      [("sg13_lv_nmos", "slow_hot", "mos_ss", 27), ("sg13_lv_nmos", "slow_hot", "mos_ss", -40)]),
 ])
