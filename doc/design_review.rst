@@ -796,9 +796,9 @@ byte. No limit was eased.
      - fix
      - test, run or pending row
    * - P1
-     - The LNA's devices, pins and roles were kept by hand in netlist.py,
-       size.py, study/candidates.py, study/search.py and the tests, so one
-       change of the circuit meant six edits.
+     - The LNA's devices, pins and roles were written out separately in
+       netlist.py, size.py, study/candidates.py, study/search.py and the
+       tests, so one change of the circuit meant six edits.
      - serious
      - design/lna_devices.toml lists every device with its kind, pins, role,
        layout group and noise flag. The netlist check, the sizes writer, the
@@ -820,7 +820,7 @@ byte. No limit was eased.
        lines.
      - ``chrsize size lna`` on the tables of ``make lut`` printed the same
        output at 08a2b62 and after the split. tests/test_lut.py checks each
-       lookup past the grid by hand.
+       lookup past the grid against a hand calculation.
    * - P3
      - The sign-off corners were written in five places and named three
        ways, and the limits twice.
