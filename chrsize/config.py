@@ -218,6 +218,22 @@ def load_limits(path):
     return corners, rows
 
 
+def margin(row, value):
+    # distance inside the nearer bound; a figure that is not a number has none
+    if not math.isfinite(value):
+        return -math.inf
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    return min(sides)
+
+
+def misses(row, value):
+    return margin(row, value) < 0
+
+
 def kit_corner(corner):
     # kit sections of a corner
     passives = {}

@@ -1,15 +1,13 @@
 import math
 
+from chrsize import config
 from chrsize.bias import headroom_misses, headroom_rows, metres, release_report, worst_headroom
 from chrsize.network import band_conductance, input_admittance, predict, scale_for_band_conductance
 from chrsize.stage import boost, cancellation, capacitance_budget, conductance, window_misses
 
+
 def bound(row):
     return row["min"] if "min" in row else row["max"]
-
-
-def meets(row, value):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
 def format_row(cells, widths):
@@ -44,7 +42,7 @@ def report(spec, design, points):
     def judged(key, value):
         if value is None:
             return "none"
-        return f"{value:.2f}" + ("" if meets(limits[key], value) else " miss")
+        return f"{value:.2f}" + (" miss" if config.misses(limits[key], value) else "")
 
     print(f"signal devices at {typical}")
     rows = []
@@ -80,7 +78,7 @@ def report(spec, design, points):
     for value, scale in ((window[0], scale_low), (window[1], scale_high)):
         name = f"G {value * 1e3:g} mS"
         for frequency in spec["conditions"]["band"]:
-            budget = capacitance_budget(value, frequency, spec["conditions"]["source"], bound(limits["s11_db"]))
+            budget = capacitance_budget(value, frequency, spec["conditions"]["source"], limits["s11_db"]["max"])
             present = input_admittance(tt, spec, frequency, scale).imag / (2 * math.pi * frequency) + reserve
             rows.append([name, f"{frequency / 1e9:g}", f"{budget * 1e15:.0f}", f"{present * 1e15:.0f}",
                          "ok" if present <= budget else "over"])

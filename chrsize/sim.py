@@ -150,27 +150,11 @@ def execute(jobs, workers):
 
 # judging
 
-def margin(row, value):
-    # distance inside the nearer bound; a figure that is not a number has none
-    if not math.isfinite(value):
-        return -math.inf
-    sides = []
-    if "min" in row:
-        sides.append(value - row["min"])
-    if "max" in row:
-        sides.append(row["max"] - value)
-    return min(sides)
-
-
-def misses(row, value):
-    return margin(row, value) < 0
-
-
 def worst(row, values):
     # values are (label, value) pairs; the worst lies nearest to a bound or furthest past it
     if not values:
         raise SimError(f"row {row['name']} has no values to judge")
-    return min(values, key=lambda pair: margin(row, pair[1]))
+    return min(values, key=lambda pair: config.margin(row, pair[1]))
 
 
 def figure_of(result, figure):
@@ -205,7 +189,7 @@ def judge(rows, corners, results, pending=()):
             continue
         label, value = worst(row, nominal)
         lines.append({"row": row, "values": dict(nominal), "worst": (label, value),
-                      "status": status(row, misses(row, value), pending)})
+                      "status": status(row, config.misses(row, value), pending)})
     return lines
 
 
@@ -217,7 +201,7 @@ def spread(row, results, pending=()):
         return None
     numbers = [value for _, value in values]
     seed, value = worst(row, values)
-    count = sum(misses(row, number) for number in numbers)
+    count = sum(config.misses(row, number) for number in numbers)
     return {"row": row, "count": len(values), "mean": statistics.fmean(numbers),
             "sigma": statistics.stdev(numbers) if len(numbers) > 1 else 0.0,
             "worst": value, "seed": seed, "misses": count, "status": status(row, count > 0, pending)}

@@ -116,11 +116,11 @@ def test_worst_without_values_fails():
     [("nf", 4.5001, True), ("nf", 4.4999, False), ("gain", 14.9999, True), ("gain", 15.0001, False)],
 )
 def test_misses_just_past_the_limit(name, value, missed):
-    assert sim.misses(row(name), value) is missed
+    assert config.misses(row(name), value) is missed
 
 
 def test_figure_that_is_not_a_number_misses():
-    assert sim.misses(row("gain"), math.nan)
+    assert config.misses(row("gain"), math.nan)
 
 
 def result(bench, corner_name, figures, sample=None):
