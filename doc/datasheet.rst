@@ -39,6 +39,9 @@ with 200 fF, and feed vdd from the corner's supply. The signal-path devices are
 the kit's RF model (rfmode=1) in units of two fingers with pre_layout=1, the
 schematic form, and no wiring capacitance is added.
 
+The supply vdd must be decoupled to vss on chip beside the block, which holds
+no decoupling of its own. On a bond-wire supply without it, S11 fails.
+
 .. list-table::
    :header-rows: 1
 
@@ -117,14 +120,14 @@ taken at tt.
      - -10.76
      -
 
-Gain, S11, the edge and the supply current are met at every corner, the least
-gain of the 40 samples being 16.41 dB. NF misses at tt and slow_hot, and at
-its worst sample at tt reads 4.95 dB. The study shows the row out of reach for
-this family in the schematic form (Topology study). The noise table of the
-same run puts the largest share of the output noise at tt in the booster M6,
-whose excess noise factor is 0.45, followed by R1, M8 and Rf near 0.2 each.
-The stretch row for IP3 misses by about 6 dB at every corner. Where the
-compression sets in has not been traced.
+Gain, S11, the edge and the supply current are met at every sign-off corner,
+the least gain of the 40 samples being 16.41 dB. NF misses at tt and slow_hot,
+and at its worst sample at tt reads 4.95 dB. The study shows the row out of
+reach for this family in the schematic form (Topology study). The noise table
+of the same run puts the largest share of the output noise at tt in the
+booster M6, whose excess noise factor is 0.45, followed by R1, M8 and Rf near
+0.2 each. The stretch row for IP3 misses by about 6 dB at every corner. Where
+the compression sets in has not been traced.
 
 The device noise in NF comes from the .noise analysis alone. ngspice's
 transient analysis has no device noise, so the trnoise bench checks only the
@@ -280,9 +283,18 @@ the extracted netlist wait for the layout (``chrsize:crossings``).
 
 The supply current misses at the three hot crossings with mos_ff or bcs
 passives, because the constant-gm reference raises every branch current with
-temperature and with a low rppd value. The gain misses and MB7 falls 42 mV
-short of the headroom rule at mos_ss, bcs, 1.14 V and 85 C. NF misses
-everywhere but at the cold crossing. Each miss stands in signoff/pending.
+temperature and with a low rppd value. For the same reason it misses with
+mos_ff and bcs passives at 27 C at every supply. The gain misses and MB7 falls
+42 mV short of the headroom rule at mos_ss, bcs, 1.14 V and 85 C. NF misses
+everywhere but at the cold crossing.
+
+The reference holds the gm of its own long devices, so with the slow process,
+low supply and cold the short signal devices lose gm. The gain misses with
+mos_ss at 1.14 V and -40 C with every passive corner, and with bcs passives
+also at 1.14 V and 27 C and at 1.2 V and -40 C. The edge misses with mos_ss
+and wcs passives at 1.14 V from -40 C to about room temperature, and at 1.2 V
+and -40 C. These points are not in the crossing list of ``--crossings``, and
+the same deck was run at them once. Each miss stands in signoff/pending.
 
 Tracking of the sizing model
 ============================

@@ -502,8 +502,9 @@ the netlist that ``make netlist`` exports. No limit was eased.
      - Every crossing has a full corner. The study runs mos_ss at -40 C with
        typical passives and 1.2 V, as the plan lists it.
      - ``--crossings`` reads 15.32 dB and 6.33 GHz at mos_ss, typical
-       passives, -40 C and 1.2 V. The 1.14 V and wcs points are not rerun on
-       attempt 6. ``chrsize:crossings``
+       passives, -40 C and 1.2 V. On attempt 6, mos_ss at 1.14 V and -40 C
+       misses gain with typical, wcs and bcs passives and the edge with wcs
+       passives, and signoff/pending lists both. ``chrsize:crossings``
    * - U3
      - Headroom at slow_hot sat on the VDsat + 0.1 V rule: M2 0.1 mV above
        it, MB10 0.6 mV below, M7 11 mV and MB7 22 mV above. At the crossing
