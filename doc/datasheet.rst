@@ -288,13 +288,14 @@ mos_ff and bcs passives at 27 C at every supply. The gain misses and MB7 falls
 42 mV short of the headroom rule at mos_ss, bcs, 1.14 V and 85 C. NF misses
 everywhere but at the cold crossing.
 
-The reference holds the gm of its own long devices, so with the slow process,
-low supply and cold the short signal devices lose gm. The gain misses with
-mos_ss at 1.14 V and -40 C with every passive corner, and with bcs passives
-also at 1.14 V and 27 C and at 1.2 V and -40 C. The edge misses with mos_ss
-and wcs passives at 1.14 V from -40 C to about room temperature, and at 1.2 V
-and -40 C. These points are not in the crossing list of ``--crossings``, and
-the same deck was run at them once. Each miss stands in signoff/pending.
+The reference holds the gm of its own long devices, so with the slow process
+the short signal devices lose gm, most at low supply and cold. The gain misses
+with mos_ss at 1.14 V and -40 C with every passive corner, and with bcs
+passives also at 1.14 V and 27 C and at 1.2 V and -40 C. The edge misses with
+mos_ss and wcs passives at 1.14 V from -40 C to about room temperature, and at
+1.2 V and -40 C. These points are not in the list that ``--crossings`` runs,
+and the deck of study/search.py was run at them once, outside CI. Each miss
+stands in signoff/pending.
 
 Tracking of the sizing model
 ============================

@@ -166,11 +166,11 @@ limits are known. The constant-gm reference raises every current with
 temperature and with a low rppd value, so the current row fails with the fast
 process and bcs passives from room temperature up, and at the hot points with
 mos_ff or bcs passives. The reference holds the gm of its own long devices, so
-with the slow process, low supply and cold the short signal devices lose gm.
-The gain then misses with the slow process at 1.14 V and -40 C whatever the
-passives, and the edge there with wcs passives. The locked corners hold none
-of these points. The schematic carries no wiring and no plate capacitance, and
-with an allowance for both the gain and the edge miss at slow_hot. The
-booster's own noise reaches z without cancelling, and halving M2 raises NF by
-less than the margin by which it already misses. The Design review table gives
-each case with its figures, and signoff/pending holds it.
+with the slow process the short signal devices lose gm, most at low supply and
+cold. The gain then misses with the slow process at 1.14 V and -40 C whatever
+the passives, and the edge there with wcs passives. The locked corners hold
+none of these points. The schematic carries no wiring and no plate
+capacitance, and with an allowance for both the gain and the edge miss at
+slow_hot. The booster's own noise reaches z without cancelling, and halving M2
+raises NF by less than the margin by which it already misses. The Design
+review table gives each case with its figures, and signoff/pending holds it.
